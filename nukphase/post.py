@@ -1,0 +1,115 @@
+"""Figures of the closed-loop benches, from the waveforms that each deck writes into its run folder.
+
+Run as `python3 -m nukphase.post BENCH [FOLDER]`; the folder defaults to $SIGNOFF_DIR."""
+
+import os
+import sys
+from pathlib import Path
+
+from .measure import (MeasureError, crossings, cycle_averages, mean_over, pair_phases, peak_to_peak, quiet_start,
+                      read_table, settle_time)
+
+# settling rule of the steady and load-step benches
+QUIET_WINDOW = 2e-6
+QUIET_DRIFT = 1e-3
+
+# bands of the rows
+RECOVERY_BAND = 0.012
+STARTUP_BAND = 0.02
+
+
+def clock_edges(table, column):
+    wave = table[column]
+    level = (wave.max() + wave.min()) / 2
+    if wave.max() - wave.min() < 0.5:
+        raise MeasureError(f"{column} does not switch (swing {wave.max() - wave.min():.3g} V)")
+    return crossings(table["time"], wave, level)
+
+
+def steady(folder):
+    table = read_table(folder / "steady.dat", ["vout", "vref", "ckr", "pin", "pvdd", "pout", "ivdd"])
+    time = table["time"]
+    edges = clock_edges(table, "ckr")
+    ends, averages = cycle_averages(time, table["vout"], edges)
+    start = quiet_start(ends, averages, QUIET_WINDOW, QUIET_DRIFT)
+    window = edges[(edges >= start) & (edges <= start + QUIET_WINDOW)]
+    first, last = window[0], window[-1]
+
+    def mean(name):
+        return mean_over(time, table[name], first, last)
+
+    supplied = mean("pin") + mean("pvdd")
+    return {
+        "vout_error_mv": (mean("vout") - 2 * mean("vref")) * 1e3,
+        "ripple_mvpp": peak_to_peak(time, table["vout"], first, last) * 1e3,
+        "eff_pct": mean("pout") / supplied * 100,
+        "ictrl_ma": mean("ivdd") * 1e3,
+        "quiet_us": start * 1e6,
+        "fsw_mhz": (len(window) - 1) / (last - first) * 1e-6,
+    }
+
+
+def load_step(folder):
+    table = read_table(folder / "load_step.dat", ["vout", "ckr", "iload"])
+    time, vout = table["time"], table["vout"]
+    load = table["iload"]
+    step = crossings(time, load, (load.min() + load.max()) / 2)
+    if len(step) != 1:
+        raise MeasureError(f"expected one load step, found {len(step)}")
+    step = step[0]
+    edges = clock_edges(table, "ckr")
+    ends, averages = cycle_averages(time, vout, edges)
+    before = ends < step
+    quiet = quiet_start(ends[before], averages[before], QUIET_WINDOW, QUIET_DRIFT)
+    settled = mean_over(time, vout, step - 1e-6, step)
+    after = time >= step
+    final = averages[ends >= ends[-1] - 1e-6].mean()
+    return {
+        "undershoot_mv": (settled - vout[after].min()) * 1e3,
+        "settle_us": settle_time(ends, averages, final, RECOVERY_BAND, step) * 1e6,
+        "quiet_us": quiet * 1e6,
+    }
+
+
+def startup(folder):
+    table = read_table(folder / "startup.dat", ["vout", "vref", "ckr", "ckd"])
+    time, vout, vref = table["time"], table["vout"], table["vref"]
+    top = vref.max()
+    low, high = crossings(time, vref, 0.1 * top), crossings(time, vref, 0.9 * top)
+    if len(low) != 1 or len(high) != 1:
+        raise MeasureError("the reference does not make one clean ramp")
+    ramp = low[0] - (high[0] - low[0]) / 8
+    final = mean_over(time, vout, time[-1] - 1e-6, time[-1])
+    phases, _ = pair_phases(clock_edges(table, "ckr"), clock_edges(table, "ckd"))
+    return {
+        "settle_us": settle_time(time, vout, final, STARTUP_BAND * final, ramp) * 1e6,
+        "phase_min_cycles": float(phases.min()),
+        "phase_max_cycles": float(phases.max()),
+        "first_duty_cycles": float(phases[0]),
+        "cycles": len(phases),
+    }
+
+
+BENCHES = {"steady": steady, "load_step": load_step, "startup": startup}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: python3 -m nukphase.post {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))
+    if not str(folder) or not folder.is_dir():
+        print("post: no run folder (give one, or set SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"post: {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

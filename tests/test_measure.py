@@ -1,0 +1,259 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nukphase import post
+from nukphase.measure import (MeasureError, crossings, cycle_averages, mean_over, pair_phases, peak_to_peak,
+                              quiet_start, read_table, settle_time)
+
+CASES = Path(__file__).parent / "cases" / "waves"
+PERIOD = 100e-9
+
+
+def clock(time, phase=0.0, period=PERIOD, swing=1.2):
+    """A square clock with 100 ps edges whose rising edges sit at (k + phase) periods."""
+    position = ((time / period - phase) % 1.0) * period
+    rise = np.clip(position / 100e-12, 0, 1)
+    fall = np.clip((position - period / 2) / 100e-12, 0, 1)
+    return swing * (rise - fall)
+
+
+def write(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# crossings
+
+def test_crossings_finds_rising_edges_only():
+    time = np.linspace(0, 1e-6, 200001)
+    edges = crossings(time, clock(time, 0.25), 0.6)
+    assert np.allclose(edges[:3], (np.arange(3) + 0.25) * PERIOD + 50e-12, atol=2e-12)
+
+
+def test_crossings_falling_edges_are_half_a_period_later():
+    time = np.linspace(0, 1e-6, 200001)
+    rising = crossings(time, clock(time), 0.6)
+    falling = crossings(time, clock(time), 0.6, rising=False)
+    assert np.allclose(falling[:5] - rising[:5], PERIOD / 2, atol=2e-12)
+
+
+# pairing by count
+
+def test_phase_of_a_delayed_edge():
+    reference = np.arange(20) * PERIOD
+    phases, _ = pair_phases(reference, reference + 0.3 * PERIOD)
+    assert np.allclose(phases, 0.3)
+
+
+def test_swapped_edges_give_the_complement():
+    reference = np.arange(20) * PERIOD
+    phases, _ = pair_phases(reference + 0.3 * PERIOD, reference)
+    assert np.allclose(phases, 0.7)
+
+
+def test_feedback_edges_before_the_first_reference_edge_are_not_counted():
+    reference = np.arange(1, 20) * PERIOD
+    feedback = np.arange(0, 20) * PERIOD + 0.9 * PERIOD
+    phases, _ = pair_phases(reference, feedback)
+    assert np.allclose(phases, 0.9)
+
+
+def test_a_lost_feedback_edge_shows_as_a_slip():
+    reference = np.arange(20) * PERIOD
+    feedback = np.delete(reference + 0.5 * PERIOD, 8)
+    phases, _ = pair_phases(reference, feedback)
+    assert phases[:8] == pytest.approx([0.5] * 8)
+    assert phases.max() == pytest.approx(1.5)
+
+
+def test_an_extra_feedback_edge_shows_as_a_negative_phase():
+    reference = np.arange(20) * PERIOD
+    feedback = np.sort(np.append(reference + 0.5 * PERIOD, 8.2 * PERIOD))
+    phases, _ = pair_phases(reference, feedback)
+    assert phases[8] == pytest.approx(0.2)
+    assert phases.min() == pytest.approx(-0.5)
+
+
+def test_pairing_needs_edges():
+    with pytest.raises(MeasureError):
+        pair_phases([0.0], [1e-9])
+    with pytest.raises(MeasureError):
+        pair_phases([0.0, PERIOD], [-1e-9])
+
+
+# averages, ripple and settling
+
+def test_mean_of_a_sine_over_whole_periods():
+    time = np.linspace(0, 1e-6, 10001)
+    wave = 1.2 + 0.002 * np.sin(2 * np.pi * time / PERIOD)
+    assert mean_over(time, wave, 0, 5 * PERIOD) == pytest.approx(1.2, abs=1e-9)
+
+
+def test_mean_of_a_ramp_between_samples():
+    time = np.linspace(0, 1, 11)
+    assert mean_over(time, 2 * time, 0.05, 0.45) == pytest.approx(0.5)
+
+
+def test_mean_outside_the_run_fails():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError):
+        mean_over(time, time, 0.5, 1.5)
+
+
+def test_cycle_averages_follow_a_step():
+    time = np.linspace(0, 1e-6, 100001)
+    wave = np.where(time < 0.5e-6, 1.0, 2.0)
+    ends, averages = cycle_averages(time, wave, np.arange(11) * PERIOD)
+    assert averages[:4] == pytest.approx([1.0] * 4, abs=1e-3)
+    assert averages[-4:] == pytest.approx([2.0] * 4, abs=1e-3)
+    assert ends[0] == pytest.approx(PERIOD)
+
+
+def test_peak_to_peak_of_a_triangle():
+    time = np.linspace(0, 1e-6, 10001)
+    wave = 1.2 + 0.004 * (np.abs((time / PERIOD) % 1 - 0.5) - 0.25)
+    assert peak_to_peak(time, wave, 0, 1e-6) == pytest.approx(0.002, rel=1e-3)
+
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 20e-6, 200001)
+    wave = 1.2 * (1 - np.exp(-(time - 1e-6).clip(0) / 2e-6))
+    expected = 2e-6 * np.log(1.2 / 0.024)
+    assert settle_time(time, wave, 1.2, 0.024, 1e-6) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settle_time_fails_when_the_end_is_outside_the_band():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError):
+        settle_time(time, time * 1e6, 0.5, 0.01, 0)
+
+
+def test_quiet_start_after_a_decay():
+    time = np.arange(0, 20e-6, PERIOD)
+    wave = 1.2 + 0.1 * np.exp(-time / 1e-6)
+    # 0.1 exp(-t/1us) falls by less than 1 mV over the next 2 us from t = 1us * ln(0.1 (1 - e^-2) / 1 mV)
+    expected = 1e-6 * np.log(0.1 * (1 - np.exp(-2)) / 1e-3)
+    assert quiet_start(time, wave, 2e-6, 1e-3) == pytest.approx(expected, abs=PERIOD)
+
+
+def test_quiet_start_fails_on_an_oscillation():
+    time = np.arange(0, 20e-6, PERIOD)
+    with pytest.raises(MeasureError):
+        quiet_start(time, 1.2 + 0.01 * np.sin(2 * np.pi * time / 3e-6), 2e-6, 1e-3)
+
+
+# waveform files
+
+def test_read_table_by_name(tmp_path):
+    write(tmp_path / "a.dat", {"time": np.array([0, 1e-9]), "vout": np.array([1.2, 1.3]), "ckr": np.array([0, 1.2])})
+    table = read_table(tmp_path / "a.dat", ["ckr", "vout"])
+    assert table["vout"] == pytest.approx([1.2, 1.3])
+    assert table["ckr"] == pytest.approx([0, 1.2])
+
+
+@pytest.mark.parametrize("name", ["garbled.dat", "short_row.dat", "no_time.dat", "missing.dat"])
+def test_read_table_refuses_bad_files(name):
+    with pytest.raises(MeasureError):
+        read_table(CASES / name, ["vout", "ckr"])
+
+
+def test_read_table_needs_each_column(tmp_path):
+    write(tmp_path / "a.dat", {"time": np.array([0, 1e-9]), "vout": np.array([1.2, 1.3])})
+    with pytest.raises(MeasureError):
+        read_table(tmp_path / "a.dat", ["vout", "ckr"])
+
+
+# bench figures
+
+def steady_wave(error, ripple):
+    time = np.arange(0, 12e-6, 0.5e-9)
+    settle = 0.05 * np.exp(-time / 0.5e-6)
+    triangle = ripple * (np.abs((time / PERIOD) % 1 - 0.5) * 2 - 0.5)
+    return time, {"time": time, "vout": 1.2 + error + settle + triangle, "vref": np.full_like(time, 0.6),
+                  "ckr": clock(time), "pin": np.full_like(time, 0.2), "pvdd": np.full_like(time, 0.0006),
+                  "pout": np.full_like(time, 0.18), "ivdd": np.full_like(time, 0.0005)}
+
+
+@pytest.mark.parametrize("error", [0.005, -0.003])
+def test_steady_figures(tmp_path, error):
+    _, columns = steady_wave(error, 0.004)
+    write(tmp_path / "steady.dat", columns)
+    figures = post.steady(tmp_path)
+    # the quiet window may start with up to the drift limit still to go
+    assert figures["vout_error_mv"] == pytest.approx(error * 1e3, abs=0.5)
+    # and that drift adds to the ripple
+    assert 4.0 <= figures["ripple_mvpp"] <= 5.0
+    assert figures["eff_pct"] == pytest.approx(18 / 0.2006, rel=1e-4)
+    assert figures["ictrl_ma"] == pytest.approx(0.5)
+    assert figures["fsw_mhz"] == pytest.approx(10.0, rel=1e-3)
+    assert 1.0 < figures["quiet_us"] < 6.0
+
+
+def test_steady_fails_without_its_clock(tmp_path):
+    _, columns = steady_wave(0.0, 0.004)
+    columns["ckr"] = np.zeros_like(columns["ckr"])
+    write(tmp_path / "steady.dat", columns)
+    with pytest.raises(MeasureError):
+        post.steady(tmp_path)
+
+
+def load_step_wave(dip_first):
+    time = np.arange(0, 20e-6, 1e-9)
+    step = 10e-6
+    since = (time - step).clip(0)
+    dip = 0.06 * np.sin(2 * np.pi * since / 4e-6) * np.exp(-since / 1.5e-6) * (time >= step)
+    vout = 1.2 - (dip if dip_first else -dip)
+    load = np.where(time < step, 0.05, 0.2)
+    return {"time": time, "vout": vout, "ckr": clock(time), "iload": load}
+
+
+@pytest.mark.parametrize("dip_first", [True, False])
+def test_load_step_picks_the_lowest_point(tmp_path, dip_first):
+    columns = load_step_wave(dip_first)
+    write(tmp_path / "load_step.dat", columns)
+    figures = post.load_step(tmp_path)
+    after = columns["time"] >= 10e-6
+    assert figures["undershoot_mv"] == pytest.approx((1.2 - columns["vout"][after].min()) * 1e3, abs=0.05)
+    assert figures["undershoot_mv"] > 5
+    assert 1.0 < figures["settle_us"] < 8.0
+
+
+def startup_wave(phases):
+    """Reference edges every 100 ns from 0.5 us and one delayed edge per period at the given phases."""
+    time = np.arange(0, 30e-6, 0.2e-9)
+    vref = 0.6 * ((time - 1e-6) / 10e-6).clip(0, 1)
+    vout = 2 * vref
+    reference = 0.5e-6 + np.arange(len(phases) + 1) * PERIOD
+    feedback = reference[:-1] + np.asarray(phases) * PERIOD
+    ckr = np.zeros_like(time)
+    ckd = np.zeros_like(time)
+    for edge in reference:
+        ckr += 1.2 * ((time >= edge) & (time < edge + 20e-9))
+    for edge in feedback:
+        ckd += 1.2 * ((time >= edge) & (time < edge + 20e-9))
+    return {"time": time, "vout": vout, "vref": vref, "ckr": ckr, "ckd": ckd}
+
+
+@pytest.mark.parametrize("phases", [[0.1, -0.05, 0.3, 0.95, 0.5], [0.5, 0.95, 0.3, -0.05, 0.1]])
+def test_startup_phase_extremes_in_either_order(tmp_path, phases):
+    write(tmp_path / "startup.dat", startup_wave(phases))
+    figures = post.startup(tmp_path)
+    assert figures["phase_min_cycles"] == pytest.approx(-0.05, abs=0.01)
+    assert figures["phase_max_cycles"] == pytest.approx(0.95, abs=0.01)
+    assert figures["first_duty_cycles"] == pytest.approx(phases[0], abs=0.01)
+
+
+def test_startup_settling_from_the_ramp(tmp_path):
+    write(tmp_path / "startup.dat", startup_wave([0.1, 0.2]))
+    figures = post.startup(tmp_path)
+    # 2 vref reaches 98% of 1.2 V at 9.8 us into the ramp
+    assert figures["settle_us"] == pytest.approx(9.8, abs=0.05)
+
+
+def test_post_exits_non_zero_on_a_missing_file(tmp_path, capsys):
+    assert post.main(["post", "steady", str(tmp_path)]) == 1
+    assert "no such waveform file" in capsys.readouterr().err
