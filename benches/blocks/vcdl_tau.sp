@@ -1,0 +1,111 @@
+vcdl delay against control and common mode
+.param vdd=1.2 fsel=0 vin=3.3
+.param period={100n/(1+fsel)}
+.param step1=25m step2=10m
+.options method=gear reltol=1e-4
+
+* supplies, one for each line so that each current can be read
+VDDD vdd 0 {vdd}
+VDD1 vdd1 0 {vdd}
+VDD2 vdd2 0 {vdd}
+VRANGE range 0 {fsel*vdd}
+VHOLD hold 0 0
+
+* bias currents as the bias block delivers them
+IB1 vdd1 ib1 5u
+IB2 vdd2 ib2 5u
+
+* Reference and controls through source impedances like the divider (10 kohm) and
+* the HPF resistor (4 kohm). The control sits on the reference plus a differential
+* step sequence 0, +1, -1, +2, -2 (four periods each), and the loop below sets the
+* common mode.
+VREFS refs 0 0.6
+RREF refs vref 1k
+VD1 c1s refs pwl(0 0 {5*period} 0 {5*period+1n} {step1} {9*period} {step1} {9*period+1n} {-step1}
++ {13*period} {-step1} {13*period+1n} {2*step1} {17*period} {2*step1} {17*period+1n} {-2*step1})
+RC1 c1s ctrl1 10k
+VD2 c2s refs pwl(0 0 {5*period} 0 {5*period+1n} {step2} {9*period} {step2} {9*period+1n} {-step2}
++ {13*period} {-step2} {13*period+1n} {2*step2} {17*period} {2*step2} {17*period+1n} {-2*step2})
+RC2 c2s ctrl2 4k
+
+* clock through standard inverters, as from the VCO buffer
+VCK cks 0 pulse(0 {vdd} 5n 1n 1n {period/2-1n} {period})
+RCK cks ck 1k
+XD1 in1 ck vdd 0 sg13g2_inv_1
+XD2 in2 ck vdd 0 sg13g2_inv_1
+
+* VCDL1 (proportional) and VCDL2 (derivative)
+XV1 vdd1 0 in1 out1 ctrl1 vref ib1 range hold vcdl itail=2 ifix=0.25 ldeg=90u cside=1.9u
+XV2 vdd2 0 in2 out2 ctrl2 vref ib2 range hold vcdl itail=2 ifix=0.125 ldeg=0.5u cside=6.3u
+
+* next stage input
+CL1 out1 0 10f
+CL2 out2 0 10f
+
+.control
+set num_threads=1
+save v(in1) v(out1) v(in2) v(out2) i(vdd1) i(vdd2) v(vdd) v(cks)
+compose cms values 0 0.3 0.6 0.7
+let s1 = 0.025
+let s2 = 0.01
+let ncm = length(cms)
+let tau1 = vector(20)
+let tau2 = vector(20)
+* 22 periods of the range in use
+let tstop = 22*100e-9/(1 + @vrange[dc]/@vddd[dc])
+let icm = 0
+while icm < ncm
+  let cm = cms[icm]
+  alter VREFS dc = $&cm
+  tran 1n $&tstop
+  let half = v(vdd)[0]/2
+
+* clock period from the source, then one edge per step segment
+  meas tran tper trig v(cks) val=$&half rise=2 targ v(cks) val=$&half rise=5
+  let period = tper/3
+  let iseg = 0
+  while iseg < 5
+    let edge = 4*iseg + 3
+    meas tran t1 trig v(in1) val=$&half rise=$&edge targ v(out1) val=$&half rise=$&edge
+    meas tran t2 trig v(in2) val=$&half rise=$&edge targ v(out2) val=$&half rise=$&edge
+    let k = icm*5 + iseg
+    let tau1[$&k] = t1
+    let tau2[$&k] = t2
+    let iseg = iseg + 1
+  end
+
+* supply current over two periods at zero step
+  let ta = 1.25*period
+  let tb = 3.25*period
+  meas tran q1 integ i(vdd1) from=$&ta to=$&tb
+  meas tran q2 integ i(vdd2) from=$&ta to=$&tb
+  let cmmv = cm*1000
+  let ia1 = -q1/(2*period)*1e6
+  let ia2 = -q2/(2*period)*1e6
+
+* delay at balance, small step gain and wide step gain
+  let b = icm*5
+  let t1ns = tau1[b]*1e9
+  let t2ns = tau2[b]*1e9
+  let k1 = (tau1[b+2] - tau1[b+1])/(2*s1)*1e9
+  let k2 = (tau2[b+2] - tau2[b+1])/(2*s2)*1e9
+  let k1w = (tau1[b+4] - tau1[b+3])/(4*s1)*1e9
+  let k2w = (tau2[b+4] - tau2[b+3])/(4*s2)*1e9
+  echo "tau1_ns_cm$&cmmv = $&t1ns"
+  echo "tau2_ns_cm$&cmmv = $&t2ns"
+  echo "k1_ns_per_v_cm$&cmmv = $&k1"
+  echo "k2_ns_per_v_cm$&cmmv = $&k2"
+  echo "k1_wide_ns_per_v_cm$&cmmv = $&k1w"
+  echo "k2_wide_ns_per_v_cm$&cmmv = $&k2w"
+  echo "idd1_ua_cm$&cmmv = $&ia1"
+  echo "idd2_ua_cm$&cmmv = $&ia2"
+  let icm = icm + 1
+end
+
+* delay change from common mode 0 to 0.6 V, relative to the delay at 0.6 V
+let d1 = (tau1[0] - tau1[10])/tau1[10]*100
+let d2 = (tau2[0] - tau2[10])/tau2[10]*100
+echo "dtau1_cm_pct = $&d1"
+echo "dtau2_cm_pct = $&d2"
+.endc
+.end

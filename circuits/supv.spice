@@ -1,0 +1,46 @@
+* supervisor, VIN domain
+.subckt supv HIN LINB EN VDD PG NG HONB LON VIN VSS
+
+* supply and enable sense, fault high unless both are up
+XMS1 FLT VDD NS VSS sg13_hv_nmos w=2u l=1u
+XMS2 NS EN VSS VSS sg13_hv_nmos w=2u l=1u
+XMW FLT VSS VIN VIN sg13_hv_pmos w=0.3u l=30u
+XCF FLT VIN cap_cmim w=3u l=3u
+
+* fault buffers
+XMP1 OK FLT VIN VIN sg13_hv_pmos w=1u l=0.5u
+XMN1 OK FLT VSS VSS sg13_hv_nmos w=0.5u l=0.6u
+XMP2 FLTB OK VIN VIN sg13_hv_pmos w=1u l=0.5u
+XMN2 FLTB OK VSS VSS sg13_hv_nmos w=0.5u l=0.6u
+
+* low-side gate sense, trips below the NMOS threshold
+XMP3 NGL NG VIN VIN sg13_hv_pmos w=0.3u l=2u
+XMN3 NGL NG VSS VSS sg13_hv_nmos w=4u l=0.6u
+
+* high-side gate sense, high once the gate leaves VIN
+XMP4 PGL PG VIN VIN sg13_hv_pmos w=4u l=0.5u
+XMN4 PGL PG VSS VSS sg13_hv_nmos w=0.3u l=2u
+
+* high-side command, active low
+XMP5 HONB HIN VIN VIN sg13_hv_pmos w=1u l=0.5u
+XMP6 HONB OK VIN VIN sg13_hv_pmos w=1u l=0.5u
+XMP7 HONB NGL VIN VIN sg13_hv_pmos w=1u l=0.5u
+XMN5 HONB HIN NH1 VSS sg13_hv_nmos w=1.5u l=0.6u
+XMN6 NH1 OK NH2 VSS sg13_hv_nmos w=1.5u l=0.6u
+XMN7 NH2 NGL VSS VSS sg13_hv_nmos w=1.5u l=0.6u
+
+* low-side command
+XMP8 LON LINB NL1 VIN sg13_hv_pmos w=3u l=0.5u
+XMP9 NL1 FLTB NL2 VIN sg13_hv_pmos w=3u l=0.5u
+XMP10 NL2 PGL VIN VIN sg13_hv_pmos w=3u l=0.5u
+XMN8 LON LINB VSS VSS sg13_hv_nmos w=0.5u l=0.6u
+XMN9 LON FLTB VSS VSS sg13_hv_nmos w=0.5u l=0.6u
+XMN10 LON PGL VSS VSS sg13_hv_nmos w=0.5u l=0.6u
+
+* wire estimate
+CW1 FLT VSS 1f
+CW2 OK VSS 1f
+CW3 FLTB VSS 1f
+CW4 NGL VSS 2f
+CW5 PGL VSS 2f
+.ends supv

@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and hand calculation. Each row below is a
+case that broke the plan, what we changed, and the run that shows the change works. A second reading of
+the plan against the specification added rows 12 and 13. Runs named ``signoff run`` are part of CI; the
+``make`` targets are own runs whose results are kept in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Releasing the reference VCO on the first delayed feedback edge starts near full duty, and at 3.0 V
+       the first cycle puts 0.7 A into the inductor.
+     - high
+     - The feedback VCO is released first. Its first delayed edge releases the reference VCO from a
+       reset state that needs 9 of the 10 stage transitions before the first rising edge, so the first
+       duty is about 0.1 of a cycle whatever the delay lines do.
+     - ``startup`` prints ``first_duty_cycles`` (0.02 to 0.2) in both ranges at every corner.
+       ``make en-toggle`` restarts while running.
+   * - 2
+     - With K_VCO of 2.5 MHz/V the compensator zeros sit on the LC resonance with a damping of 0.13.
+     - high
+     - K_VCO 0.9 MHz/V, K_VCDL1 30 ns/V, K_VCDL2 800 ns/V and a 40 ns high-pass filter, each path's delay
+       counted.
+     - ``load_step`` row ``load_step_recovery`` at every corner. The measured gains are in the design
+       notes. The phase margin row waits for the model.
+   * - 3
+     - The first offset allocation gave 50 mV at 3 sigma once f_sw/K_VCO rose to 11 V.
+     - high
+     - sigma(delta f/f) of 0.022%, taken mostly by a large common-centroid mirror array.
+     - ``vco_pair`` row ``output_offset`` in both ranges at every corner, which also prints f_sw/K_VCO.
+   * - 4
+     - The reference VCO drove the phase detector outside the core while the feedback VCO drove a delay
+       line inside it. Ten femtofarads of difference is 12 mV at the output.
+     - high
+     - Identical buffers on both rings inside tcore, the reference buffer loaded by a dummy of the delay
+       line input.
+     - ``vco_pair`` without mismatch prints ``offset_mv`` (within 2 mV), and ``regulation_typical``.
+   * - 5
+     - A PMOS input pair cannot hold 0.6 V from 1.14 V at slow_cold, and an NMOS pair is dead below
+       0.4 V where start-up begins.
+     - high
+     - V-to-I stages that work from 0 V, and delay lines whose total current does not depend on the
+       common mode.
+     - ``make fv`` runs f(V) of both VCOs and tau(V) of both delay lines from 0 to 0.7 V at tt and
+       slow_cold.
+   * - 6
+     - With VREF at zero, falling or removed, the phase walks past 0 or 1 and the duty wraps, so the
+       output runs away.
+     - high
+     - Edge counters of both clocks with a clamp: the leading VCO, with its delay lines, is held until the
+       other edge arrives, so the phase never leaves 0 to 1.
+     - ``startup`` rows ``startup_phase_low`` and ``startup_phase_high``. ``make en-early`` (EN 10 us
+       before the ramp) and ``make vref-drop`` (VREF from 0.6 V to 0 in 1 us at 150 mA).
+   * - 7
+     - Without VDD the level shifters keep or invent a state, and both FETs can conduct.
+     - high
+     - A VIN-domain supervisor forces both gates off while VDD or EN is low, and the gates are interlocked
+       on the VIN side.
+     - ``make supply-order`` runs VIN first, VDD first, VDD lost during a high-side pulse and VIN last.
+   * - 8
+     - VIN reaches 3.6 V on 3.3 V devices, plus ringing.
+     - medium
+     - Partial: gates are driven from VIN at the rated lengths, with a short dead time. The stress stays
+       visible.
+     - ``steady`` and ``load_step`` print the largest ``|Vds|``, ``|Vgs|`` and ``|Vgd|`` of both power
+       FETs.
+   * - 9
+     - No 20 MHz gain set of the first plan met 45 degrees.
+     - medium
+     - Ring and delay-line currents both double in the 20 MHz range, so the duty gains and f_sw/K_VCO
+       stay.
+     - ``make fv`` prints the delay and gain of both delay lines in both ranges. The phase margin row at
+       20 MHz waits for the model.
+   * - 10
+     - .ic on the output and the inductor does not set the integrator state, so a steady run needs tens of
+       microseconds to settle.
+     - medium
+     - The output starts charged, and each closed-loop bench measures only once the cycle-averaged output
+       has moved less than 1 mV over 2 us, prints that time (``quiet_us``) and fails if it never gets
+       there. Presetting the ring and delay-line nodes is not done yet (see the design notes).
+     - ``steady`` and ``load_step`` print ``quiet_us``.
+   * - 11
+     - The CI time had no measured basis.
+     - medium
+     - Per-run budgets of 4 minutes for a closed-loop run and 20 s for a ``vco_pair`` sample.
+     - CI prints the analysis time of every bench run and its own wall time.
+   * - 12
+     - A delay line whose steered current vanishes below a common mode of 0.4 V loses a whole cycle of
+       delay as the reference ramps past it, the phase hits zero and the output is pulled down.
+     - high
+     - The delay-line current does not depend on the common mode from 0 to 0.7 V.
+     - ``make fv`` prints the delay change of both delay lines between a common mode of 0 and 0.6 V.
+   * - 13
+     - A restart with the output still charged and VREF at zero turns the low-side FET on at the phase
+       clamp and sinks over 1 A, pulling the rail below ground.
+     - high
+     - After each release the low-side FET stays off until eight reference cycles in a row have passed
+       without the low clamp, which the phase reaches only while FB is above VREF.
+     - ``make precharged`` starts with the output at 1.2 V and VREF at zero.
