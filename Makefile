@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test unit signoff pending cpu run clean
+.PHONY: all build test unit signoff pending cpu run clean fv en-early vref-drop en-toggle precharged supply-order
 
 all: test
 
@@ -33,8 +33,23 @@ test: unit
 
 # main job: the converter starting up at the typical corner
 run: build
-	$(SIGNOFF) sim signoff/nukphase.toml startup --corner tt
+	$(SIGNOFF) sim signoff/nukphase.toml startup --corner tt --at fsel=0 -j 1
 	$(PYTHON) -m nukphase.plot startup build/signoff/nukphase.sim.startup/spec build/startup.png
+
+# own runs outside CI, one thread each
+OWN := $(SIGNOFF) sim benches/own.toml
+
+fv: build
+	for corner in tt slow_cold; do for level in 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7; do \
+	    $(OWN) vco_fv --corner $$corner --at vctl=$$level --at fsel=0 -j 1 || exit 1; done; done
+	for corner in tt slow_cold; do for range in 0 1; do \
+	    $(OWN) vcdl_tau --corner $$corner --at fsel=$$range -j 1 || exit 1; done; done
+
+en-early vref-drop en-toggle precharged: build
+	$(OWN) $(subst -,_,$@) --corner tt --at fsel=0 -j 1
+
+supply-order: build
+	for order in 1 2 3 4 5; do $(OWN) supply_order --corner tt --at order=$$order -j 1 || exit 1; done
 
 clean:
 	rm -rf build

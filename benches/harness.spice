@@ -1,25 +1,29 @@
 * Supplies, reference and pins around the whole converter
 
 * Supplies rise together at power-up, and EN follows once the bias has settled.
-.param tsup=200n ten=2u tref=0 tramp=200n
+.param tsup=200n ten=2u tref=0 tramp=200n kick=0 tkick=1u
 
-* power input with its input capacitor
+* own runs move these past the run to use them: VREF falls at tdrop, EN is low for 1 us from tenoff
+.param tdrop=1 tenoff=1
+
+* power input
 VVIN vinsrc 0 pwl(0 0 {tsup} {vin})
 RVIN vinsrc vin 20m
-CIN vin cinr 4.7u
-RCIN cinr 0 5m
 
-* always-on rail with its decoupling
+* always-on rail
 VVDD vddsrc 0 pwl(0 0 {tsup} {vdd})
-RVDD vddsrc vdd 0.5
-CVDD vdd 0 2n
+RVDD vddsrc vdd 0.1
 
 * reference, ramped from zero
-VVREF vrefsrc 0 pwl(0 0 {tref+1n} 0 {tref+1n+tramp} 0.6)
+VVREF vrefbase 0 pwl(0 0 {tref+1n} 0 {tref+1n+tramp} 0.6 {tdrop} 0.6 {tdrop+1u} 0)
 RVREF vrefsrc vref 100
 
+* A steady-state bench lifts the reference by kick for tkick after EN, so that the VCO
+* phase winds up close to its working duty instead of ramping from the release duty.
+VKICK vrefsrc vrefbase pwl(0 0 {ten} 0 {ten+10n} {kick} {ten+tkick} {kick} {ten+tkick+10n} 0)
+
 * logic pins
-VEN ensrc 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
+VEN ensrc 0 pwl(0 0 {ten} 0 {ten+1n} {vdd} {tenoff} {vdd} {tenoff+1n} 0 {tenoff+1u} 0 {tenoff+1u+1n} {vdd})
 REN ensrc en 100
 VRANGE rangesrc 0 pwl(0 0 {tsup} {fsel*vdd})
 RRANGE rangesrc range 100

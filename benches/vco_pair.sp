@@ -1,10 +1,11 @@
 VCO pair offset and gain
 .param vdd=1.2 fsel=0
 .param tp={100n/(1+fsel)}
-.csparam tstop={13*tp}
-.csparam tw1={1*tp}
-.csparam tw2={7.5*tp}
+.csparam tstop={15.5*tp}
+.csparam tw1={2*tp}
+.csparam tw2={8.5*tp}
 .csparam vh={vdd/2}
+.csparam tq={tp/4}
 .options method=gear reltol=1e-4
 
 VSUP vdd 0 {vdd}
@@ -14,7 +15,7 @@ XB vdd 0 ibv ibd1 ibd2 bias
 * VREF from a bench source, FB with the divider's Thevenin resistance and a 20 mV step
 VREFS vrs 0 0.6
 RREF vrs vref 1k
-VFBS vfs 0 pwl(0 0.6 {6*tp} 0.6 {6*tp+10n} 0.62)
+VFBS vfs 0 pwl(0 0.6 {7*tp} 0.6 {7*tp+10n} 0.62)
 RFB vfs fb 10k
 RVD vd vref 4k
 
@@ -36,12 +37,14 @@ tran 1n $&tstop 0 1n
 * four periods of each ring before the step, four after it
 meas tran r1 when v(ckr)=$&vh rise=1 td=$&tw1
 meas tran r2 when v(ckr)=$&vh rise=5 td=$&tw1
-meas tran f1 when v(xt.ckf)=$&vh rise=1 td=$&tw1
-meas tran f2 when v(xt.ckf)=$&vh rise=5 td=$&tw1
+let tdf = r1 - tq
+meas tran f1 when v(xt.ckf)=$&vh rise=1 td=$&tdf
+meas tran f2 when v(xt.ckf)=$&vh rise=5 td=$&tdf
 meas tran s1 when v(ckr)=$&vh rise=1 td=$&tw2
 meas tran s2 when v(ckr)=$&vh rise=5 td=$&tw2
-meas tran g1 when v(xt.ckf)=$&vh rise=1 td=$&tw2
-meas tran g2 when v(xt.ckf)=$&vh rise=5 td=$&tw2
+let tdg = s1 - tq
+meas tran g1 when v(xt.ckf)=$&vh rise=1 td=$&tdg
+meas tran g2 when v(xt.ckf)=$&vh rise=5 td=$&tdg
 
 let fr = 4/(r2 - r1)
 let ff = 4/(f2 - f1)

@@ -10,8 +10,8 @@ XHPF VOS VD VREF VSS hpf
 XCORE VDD VSS VREF FB VD IBV IBD1 IBD2 RANGE RSTR RSTF HOLDR HOLDF CKR CKD tcore
 
 * phase detector, guard and sequencer
-XPD CKR CKD ARM Q S1 S0 R1 R0 VDD VSS pd
-XGUARD S1 S0 R1 R0 HOLDR HOLDF VDD VSS guard
+XPD CKR CKD ARM Q E1 E0 LAG VDD VSS pd
+XGUARD E1 E0 LAG HOLDR HOLDF VDD VSS guard
 XSEQ EN CKR CKD HOLDF RSTR RSTF ARM LSEN VDD VSS seq
 XDT Q LSEN HS LS VDD VSS deadtime
 

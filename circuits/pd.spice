@@ -1,5 +1,5 @@
 * phase detector, edge counters and duty decode
-.subckt pd CKR CKD ARM Q S1 S0 R1 R0 VDD VSS
+.subckt pd CKR CKD ARM Q E1 E0 LAG VDD VSS
 
 * clock buffers, equal loads
 XBR CKRB CKR VDD VSS sg13g2_buf_1

@@ -1,50 +1,51 @@
-* sequencer, enable deglitch, VCO release and low-side enable
+* sequencer, enable filter, VCO release and low-side enable
 *
-* EN   first CKD   HOLDF   RSTF RSTR ARM  LSEN
-* 0    -           -       1    1    0    0
-* 1    not yet     -       0    1    0    0
-* 1    seen        0       0    0    1    1 after eight CKR edges
-* 1    seen        1       0    0    1    0, count restarts
+* EN  first CKD  HOLDF  RSTF  RSTR  ARM  LSEN
+* 0   -          -      1     1     0    0
+* 1   not yet    -      0     1     0    0
+* 1   seen       0      0     0     1    1 once low for about 1 us
+* 1   seen       1      0     0     1    0, timer restarts
 .subckt seq EN CKR CKD HOLDF RSTR RSTF ARM LSEN VDD VSS
-XTIE HI VDD VSS sg13g2_tiehi
 
-* enable deglitch, both edges
-XD1 END1 EN VDD VSS sg13g2_dlygate4sd3_1
-XD2 END2 END1 VDD VSS sg13g2_dlygate4sd3_1
-XD3 END3 END2 VDD VSS sg13g2_dlygate4sd3_1
-XD4 END END3 VDD VSS sg13g2_dlygate4sd3_1
-XC1 ENAND EN END VDD VSS sg13g2_nand2_1
-XC2 ENOAI EN END ENF VDD VSS sg13g2_o21ai_1
-XC3 ENF ENAND ENOAI VDD VSS sg13g2_nand2_1
+* enable filter, 5 ns RC into a Schmitt trigger
+XRE EN enrc VSS rppd w=0.5u l=38u
+XCE enrc VSS cap_cmim w=13u l=13u
+XSE enb enrc VDD VSS schmitt
+XIE enf enb VDD VSS sg13g2_inv_1
 
 * feedback VCO release
-XRF RSTF ENF VDD VSS sg13g2_inv_2
+XRF RSTF enf VDD VSS sg13g2_inv_2
 
 * arm on the first feedback edge
-XBD CKDB CKD VDD VSS sg13g2_buf_1
-XARM ARMQ ARMN CKDB HI ENF VDD VSS sg13g2_dfrbp_1
-XRR RSTR ARMQ VDD VSS sg13g2_inv_2
+XBD ckdb CKD VDD VSS sg13g2_buf_1
+XARM armq ckdb VDD enf VDD VSS sg13g2_dfrbpq_1
+XRR RSTR armq VDD VSS sg13g2_inv_2
 
 * Counter reset is released well after the arming edge, so that edge is not counted.
-XAD ARM ARMQ VDD VSS sg13g2_dlygate4sd3_1
+XAD ARM armq VDD VSS sg13g2_dlygate4sd3_1
 
-* low-side enable after eight clean reference cycles
-XBR CKRB CKR VDD VSS sg13g2_buf_2
-XCLR CLRB HOLDF ARMQ VDD VSS sg13g2_nor2b_1
-XL1 LQ1 LN1 CKRB HI CLRB VDD VSS sg13g2_dfrbp_1
-XL2 LQ2 LN2 CKRB LQ1 CLRB VDD VSS sg13g2_dfrbp_1
-XL3 LQ3 LN3 CKRB LQ2 CLRB VDD VSS sg13g2_dfrbp_1
-XL4 LQ4 LN4 CKRB LQ3 CLRB VDD VSS sg13g2_dfrbp_1
-XL5 LQ5 LN5 CKRB LQ4 CLRB VDD VSS sg13g2_dfrbp_1
-XL6 LQ6 LN6 CKRB LQ5 CLRB VDD VSS sg13g2_dfrbp_1
-XL7 LQ7 LN7 CKRB LQ6 CLRB VDD VSS sg13g2_dfrbp_1
-XL8 LSEN LN8 CKRB LQ7 CLRB VDD VSS sg13g2_dfrbp_1
+* Low-side enable timer. An rhigh charges the timer node for about 1 us (eight cycles
+* at 10 MHz) before the Schmitt trigger flips, and a low clamp or the reset discharges it.
+XRT VDD timer VSS rhigh w=0.5u l=360u
+XCT timer VSS cap_cmim w=28u l=28u
+XMC1 timer HOLDF VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMC2 timer RSTR VSS VSS sg13_lv_nmos w=1u l=0.13u
+XST lsenb timer VDD VSS schmitt
+XIL LSEN lsenb VDD VSS sg13g2_inv_1
 
 * wire estimate
-CW1 END VSS 1f
-CW2 ENF VSS 2f
-CW3 CKDB VSS 2f
-CW4 CKRB VSS 5f
-CW5 ARMQ VSS 2f
-CW6 CLRB VSS 3f
+CW1 enf VSS 2f
+CW2 ckdb VSS 2f
+CW3 armq VSS 2f
+CW4 lsenb VSS 1f
 .ends seq
+
+* inverting Schmitt trigger
+.subckt schmitt Y A VDD VSS
+XMN1 nm A VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+XMN2 Y A nm VSS sg13_lv_nmos w=0.5u l=0.5u
+XMN3 nm Y VDD VSS sg13_lv_nmos w=0.3u l=0.13u
+XMP1 pm A VDD VDD sg13_lv_pmos w=1u l=0.5u
+XMP2 Y A pm VDD sg13_lv_pmos w=1u l=0.5u
+XMP3 pm Y VSS VDD sg13_lv_pmos w=0.5u l=0.13u
+.ends schmitt

@@ -24,11 +24,11 @@ XF VDD VSS FB vbp RANGE rangeb HOLDF VSS RSTF ckf vco
 * dummy of the VCDL1 input stage
 XDP dout CKR VDD VDD sg13_lv_pmos w=1u l=0.13u
 XDN dout CKR VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XDC dout VSS cap_cmim w=1.9u l=1.9u
+XDC dout VSS cap_cmim w=3u l=3u
 
 * proportional and derivative delay lines
-XD1 VDD VSS ckf dl1 FB VREF IBD1 RANGE HOLDF vcdl itail=2 ifix=0.25 ldeg=90u cside=1.9u
-XD2 VDD VSS dl1 CKD VD VREF IBD2 RANGE HOLDF vcdl itail=2 ifix=0.125 ldeg=0.5u cside=6.3u
+XD1 VDD VSS ckf dl1 FB VREF IBD1 RANGE HOLDF vcdl itail=1.5 ifix=2 ldeg=60u cside=3.6u
+XD2 VDD VSS dl1 CKD VD VREF IBD2 RANGE HOLDF vcdl itail=1.5 ifix=1.25 ldeg=0.5u cside=10u
 
 * wire estimate
 CW1 vbp VSS 5f

@@ -9,21 +9,24 @@ XRV2 VIN rv2 VSS rppd w=0.5u l=253u
 XMTN rv2 RANGE src VSS sg13_lv_nmos w=2u l=0.13u
 XMTP rv2 RANGEB src VDD sg13_lv_pmos w=2u l=0.13u
 
-* HOLD opens the ring supply. The source node then rises to VDD, and the charge it
-* returns on release advances the ring by about a percent of a period.
+* HOLD opens the ring supply and the common NMOS source, so the edge in flight stops
+* on the node capacitance. The source node rises to VDD meanwhile and returns its
+* charge on release, which advances the ring by a few percent of a period.
 XMH vs HOLD src VDD sg13_lv_pmos w=20u l=0.13u ng=4
+XIH holdb HOLD VDD VSS sg13g2_inv_1
+XMHN ns holdb VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 
 * five plain stages, n5 closes the loop
 XP1 n1 n5 vs VDD sg13_lv_pmos w=8u l=0.5u ng=2
-XN1 n1 n5 VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
+XN1 n1 n5 ns VSS sg13_lv_nmos w=4u l=0.5u ng=2
 XP2 n2 n1 vs VDD sg13_lv_pmos w=8u l=0.5u ng=2
-XN2 n2 n1 VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
+XN2 n2 n1 ns VSS sg13_lv_nmos w=4u l=0.5u ng=2
 XP3 n3 n2 vs VDD sg13_lv_pmos w=8u l=0.5u ng=2
-XN3 n3 n2 VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
+XN3 n3 n2 ns VSS sg13_lv_nmos w=4u l=0.5u ng=2
 XP4 n4 n3 vs VDD sg13_lv_pmos w=8u l=0.5u ng=2
-XN4 n4 n3 VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
+XN4 n4 n3 ns VSS sg13_lv_nmos w=4u l=0.5u ng=2
 XP5 n5 n4 vs VDD sg13_lv_pmos w=8u l=0.5u ng=2
-XN5 n5 n4 VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
+XN5 n5 n4 ns VSS sg13_lv_nmos w=4u l=0.5u ng=2
 XC1 n1 VSS cap_cmim w={csize} l={csize}
 XC2 n2 VSS cap_cmim w={csize} l={csize}
 XC3 n3 VSS cap_cmim w={csize} l={csize}
@@ -51,4 +54,6 @@ CW6 vs VSS 3f
 CW7 src VSS 3f
 CW8 rv2 VSS 1f
 CW9 b1 VSS 1f
+CW10 ns VSS 3f
+CW11 holdb VSS 1f
 .ends vco

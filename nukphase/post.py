@@ -90,7 +90,20 @@ def startup(folder):
     }
 
 
-BENCHES = {"steady": steady, "load_step": load_step, "startup": startup}
+def phases(folder):
+    """Phase extremes and output peak of an own run that disturbs the loop (EN, VREF or a charged output)."""
+    table = read_table(folder / "phases.dat", ["vout", "ckr", "ckd"])
+    phase, _ = pair_phases(clock_edges(table, "ckr"), clock_edges(table, "ckd"))
+    return {
+        "phase_min_cycles": float(phase.min()),
+        "phase_max_cycles": float(phase.max()),
+        "first_duty_cycles": float(phase[0]),
+        "vout_max_v": float(table["vout"].max()),
+        "vout_min_v": float(table["vout"].min()),
+    }
+
+
+BENCHES = {"steady": steady, "load_step": load_step, "startup": startup, "phases": phases}
 
 
 def main(argv):

@@ -257,3 +257,15 @@ def test_startup_settling_from_the_ramp(tmp_path):
 def test_post_exits_non_zero_on_a_missing_file(tmp_path, capsys):
     assert post.main(["post", "steady", str(tmp_path)]) == 1
     assert "no such waveform file" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("phases", [[0.1, 0.6, 1.2, 0.5], [0.5, 1.2, 0.6, 0.1]])
+def test_phases_of_a_disturbed_loop_in_either_order(tmp_path, phases):
+    columns = startup_wave(phases)
+    columns["vout"] = np.linspace(1.2, 1.25, len(columns["time"]))
+    write(tmp_path / "phases.dat", {name: columns[name] for name in ("time", "vout", "ckr", "ckd")})
+    figures = post.phases(tmp_path)
+    assert figures["phase_max_cycles"] == pytest.approx(1.2, abs=0.01)
+    assert figures["phase_min_cycles"] == pytest.approx(0.1, abs=0.01)
+    assert figures["vout_max_v"] == pytest.approx(1.25)
+    assert figures["vout_min_v"] == pytest.approx(1.2)

@@ -5,7 +5,7 @@ phase detector to power stage chain with the board
 .param phf0=0.6
 .param pgth={vin-0.5}
 .include ../board.spice
-.options method=gear rshunt=1e9
+.options method=gear rshunt=1e9 vntol=1e-4 abstol=1e-8
 
 * supplies, VIN through 20 mOhm
 VSUPIN vins 0 {vin}
@@ -51,8 +51,8 @@ RCD ckds ckd 100
 BPH phase 0 v=v(phr)-v(phf)+v(pset)+1
 
 * controller
-XPD ckr ckd arm q s1 s0 r1 r0 vdd 0 pd
-XGUARD s1 s0 r1 r0 holdr holdf vdd 0 guard
+XPD ckr ckd arm q e1 e0 lag vdd 0 pd
+XGUARD e1 e0 lag holdr holdf vdd 0 guard
 XSEQ en ckr ckd holdf rstr rstf arm lsen vdd 0 seq
 XDT q lsen hs ls vdd 0 deadtime
 

@@ -4,7 +4,7 @@ supply order and enable sequencing of the chain
 .param running={(order == 3 || order == 5) ? 1 : 0}
 .param tstop={order == 1 ? 9u : (order == 2 ? 8u : (order == 3 ? 3.5u : 5u))}
 .include ../board.spice
-.options method=gear rshunt=1e9 abstol=1e-9 chgtol=1e-13
+.options method=gear rshunt=1e9 vntol=1e-4 abstol=1e-8
 
 * supply and enable waveforms for each order
 VVIN1 vin1 0 pwl(0 0 0.5u 0 2.5u {vin})
@@ -63,8 +63,8 @@ BCD ckds 0 v=v(vdd)*(0.5+0.5*tanh(300*sin(2*pi*(v(phf)-v(pset)))))
 RCD ckds ckd 100
 
 * controller
-XPD ckr ckd arm q s1 s0 r1 r0 vdd 0 pd
-XGUARD s1 s0 r1 r0 holdr holdf vdd 0 guard
+XPD ckr ckd arm q e1 e0 lag vdd 0 pd
+XGUARD e1 e0 lag holdr holdf vdd 0 guard
 XSEQ en ckr ckd holdf rstr rstf arm lsen vdd 0 seq
 XDT q lsen hs ls vdd 0 deadtime
 

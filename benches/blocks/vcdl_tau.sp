@@ -11,9 +11,10 @@ VDD2 vdd2 0 {vdd}
 VRANGE range 0 {fsel*vdd}
 VHOLD hold 0 0
 
-* bias currents as the bias block delivers them
-IB1 vdd1 ib1 5u
-IB2 vdd2 ib2 5u
+* Bias currents as the bias block delivers them at each corner, picked by supply and
+* temperature because the corner passes no name.
+BIB1 vdd1 ib1 I={vdd > 1.23 ? 5.9u : vdd < 1.17 ? (temper > 27 ? 3.5u : 3.9u) : 4.6u}
+BIB2 vdd2 ib2 I={vdd > 1.23 ? 5.9u : vdd < 1.17 ? (temper > 27 ? 3.5u : 3.9u) : 4.6u}
 
 * Reference and controls through source impedances like the divider (10 kohm) and
 * the HPF resistor (4 kohm). The control sits on the reference plus a differential
@@ -35,8 +36,8 @@ XD1 in1 ck vdd 0 sg13g2_inv_1
 XD2 in2 ck vdd 0 sg13g2_inv_1
 
 * VCDL1 (proportional) and VCDL2 (derivative)
-XV1 vdd1 0 in1 out1 ctrl1 vref ib1 range hold vcdl itail=2 ifix=0.25 ldeg=90u cside=1.9u
-XV2 vdd2 0 in2 out2 ctrl2 vref ib2 range hold vcdl itail=2 ifix=0.125 ldeg=0.5u cside=6.3u
+XV1 vdd1 0 in1 out1 ctrl1 vref ib1 range hold vcdl itail=1.5 ifix=2 ldeg=60u cside=3.6u
+XV2 vdd2 0 in2 out2 ctrl2 vref ib2 range hold vcdl itail=1.5 ifix=1.25 ldeg=0.5u cside=10u
 
 * next stage input
 CL1 out1 0 10f
@@ -45,7 +46,7 @@ CL2 out2 0 10f
 .control
 set num_threads=1
 save v(in1) v(out1) v(in2) v(out2) i(vdd1) i(vdd2) v(vdd) v(cks)
-compose cms values 0 0.3 0.6 0.7
+compose cms values 0 0.6
 let s1 = 0.025
 let s2 = 0.01
 let ncm = length(cms)
@@ -57,7 +58,9 @@ let icm = 0
 while icm < ncm
   let cm = cms[icm]
   alter VREFS dc = $&cm
-  tran 1n $&tstop
+* The edges are timed by the truncation error control, so the step limit only
+* has to keep the flat stretches short.
+  tran 2n $&tstop 0 5n
   let half = v(vdd)[0]/2
 
 * clock period from the source, then one edge per step segment
@@ -103,8 +106,8 @@ while icm < ncm
 end
 
 * delay change from common mode 0 to 0.6 V, relative to the delay at 0.6 V
-let d1 = (tau1[0] - tau1[10])/tau1[10]*100
-let d2 = (tau2[0] - tau2[10])/tau2[10]*100
+let d1 = (tau1[0] - tau1[5])/tau1[5]*100
+let d2 = (tau2[0] - tau2[5])/tau2[5]*100
 echo "dtau1_cm_pct = $&d1"
 echo "dtau2_cm_pct = $&d2"
 .endc

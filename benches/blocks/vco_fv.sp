@@ -1,10 +1,11 @@
 VCO frequency and gain at one input level
 .param vdd=1.2 fsel=0 vctl=0.6
 .param tp={100n/(1+fsel)}
-.csparam tstop={13*tp}
-.csparam tw1={1*tp}
-.csparam tw2={7.5*tp}
+.csparam tstop={15.5*tp}
+.csparam tw1={2*tp}
+.csparam tw2={8.5*tp}
 .csparam vh={vdd/2}
+.csparam tq={tp/4}
 .options method=gear reltol=1e-4
 
 VSUP vdd 0 {vdd}
@@ -14,7 +15,7 @@ XB vdd 0 ibv ibd1 ibd2 bias
 * both inputs at vctl through their own source resistances, FB then steps by 20 mV
 VREFS vrs 0 {vctl}
 RREF vrs vref 1k
-VFBS vfs 0 pwl(0 {vctl} {6*tp} {vctl} {6*tp+10n} {vctl+0.02})
+VFBS vfs 0 pwl(0 {vctl} {7*tp} {vctl} {7*tp+10n} {vctl+0.02})
 RFB vfs fb 10k
 RVD vd vref 4k
 
@@ -31,12 +32,14 @@ save ckr xt.ckf
 tran 1n $&tstop 0 1n
 meas tran r1 when v(ckr)=$&vh rise=1 td=$&tw1
 meas tran r2 when v(ckr)=$&vh rise=5 td=$&tw1
-meas tran f1 when v(xt.ckf)=$&vh rise=1 td=$&tw1
-meas tran f2 when v(xt.ckf)=$&vh rise=5 td=$&tw1
+let tdf = r1 - tq
+meas tran f1 when v(xt.ckf)=$&vh rise=1 td=$&tdf
+meas tran f2 when v(xt.ckf)=$&vh rise=5 td=$&tdf
 meas tran s1 when v(ckr)=$&vh rise=1 td=$&tw2
 meas tran s2 when v(ckr)=$&vh rise=5 td=$&tw2
-meas tran g1 when v(xt.ckf)=$&vh rise=1 td=$&tw2
-meas tran g2 when v(xt.ckf)=$&vh rise=5 td=$&tw2
+let tdg = s1 - tq
+meas tran g1 when v(xt.ckf)=$&vh rise=1 td=$&tdg
+meas tran g2 when v(xt.ckf)=$&vh rise=5 td=$&tdg
 
 * gain taken against RVCO, which shares the supply and the bias
 let fr = 4/(r2 - r1)

@@ -1,0 +1,50 @@
+# nukphase
+
+nukphase is a synchronous buck converter for IHP SG13G2 whose compensator works in time instead of voltage. It regulates a 1.2 V rail at up to 200 mA from 3.0 to 3.6 V, switching at 10 MHz or 20 MHz (pin RANGE), with its controller on a 1.2 V always-on rail. There is no error amplifier, ramp or PWM comparator. Two matched current-starved ring VCOs integrate the output error as phase: the reference VCO runs from VREF and the feedback VCO from half the output. Two voltage-controlled delay lines on the feedback edge add the proportional and derivative terms, and an edge-counting phase detector turns the phase difference into duty. Every block is a hand-written SPICE netlist on the PDK's devices and standard cells.
+
+```
+ VREF ──────────────┬─────────────► RVCO ─ buf ─ CKR ────────────────────────┐
+                    │                                                         ▼
+ VOS ─► divider ─ FB┼─────────────► FVCO ─ buf ─► VCDL1 ─► VCDL2 ─ CKD ─► pd / guard ─► dead time ─► level shift ─► supv ─► drivers ─► FETs ─► SW
+  └─► HPF ─ VD ─────┴───────────────────────────────────────┘      hold RVCO / FVCO ◄─┘
+ bias ─► tcore         seq: EN filter, VCO release, low-side enable
+```
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VIN | supply | 3.0 to 3.6 V | power input, drivers, supervisor |
+| VDD | supply | 1.2 V +-5% | controller rail |
+| VSS | ground | 0 | common ground |
+| VREF | input | 0 to 0.6 V | reference, ramped from zero at power-up; the output settles at twice VREF |
+| VOS | input | 1.2 V | output sense |
+| SW | output | 0 to VIN | switching node to the 470 nH inductor |
+| EN | input | VDD logic | low: VCOs held, both FETs off |
+| RANGE | input | VDD logic | 0: 10 MHz, 1: 20 MHz |
+
+## Results
+
+See the section "Status" in [doc/design_notes.rst](doc/design_notes.rst) for the figures of each run and the rows still open. Every figure in this project comes from the schematic (no block is drawn yet), and each names the command that made it.
+
+## Setting up and running
+
+The project needs ngspice, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with NumPy and Matplotlib, and `signoff`, the sign-off tool that judges every row of the specification against the benches. Only a last line of `SIGNOFF PASS` from `signoff` means signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason.
+
+```
+make run      # the converter starting up at the typical corner: prints its figures, writes build/startup.png
+make test     # what CI runs: unit tests, then signoff run on each configuration, the pending list and the CPU time of each bench
+```
+
+`.ci/run` installs what is missing and then calls `make test`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one block a file; nukphase.spice is the top level |
+| benches/ | the sign-off benches, the board parts and the bench harness; blocks/ holds block benches |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| nukphase/ | waveform measurements, plots and the CPU report |
+| tests/ | unit tests of the measurements, with their cases, and the planted faults |
+| doc/ | design review and design notes |
