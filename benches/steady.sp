@@ -5,7 +5,7 @@
 .include harness.spice
 
 .param vdd=1.2 vin=3.3 fsel=0 iload=150m vout0=1.2
-.param tstop=16u kick=0.3 tkick=1u
+.param tstop=16u
 
 XBOARD sw vout 0 board vout0={vout0}
 VLOAD vout load 0

@@ -3,7 +3,7 @@
 * EN  first CKD  HOLDF  RSTF  RSTR  ARM  LSEN
 * 0   -          -      1     1     0    0
 * 1   not yet    -      0     1     0    0
-* 1   seen       0      0     0     1    1 once low for about 1 us
+* 1   seen       0      0     0     1    1 once low for about 150 ns
 * 1   seen       1      0     0     1    0, timer restarts
 .subckt seq EN CKR CKD HOLDF RSTR RSTF ARM LSEN VDD VSS
 
@@ -24,9 +24,11 @@ XRR RSTR armq VDD VSS sg13g2_inv_2
 * Counter reset is released well after the arming edge, so that edge is not counted.
 XAD ARM armq VDD VSS sg13g2_dlygate4sd3_1
 
-* Low-side enable timer. An rhigh charges the timer node for about 1 us (eight cycles
-* at 10 MHz) before the Schmitt trigger flips, and a low clamp or the reset discharges it.
-XRT VDD timer VSS rhigh w=0.5u l=360u
+* Low-side enable timer. An rhigh charges the timer node for about 150 ns before the
+* Schmitt trigger flips, and a low clamp or the reset discharges it. A charged output at
+* restart holds the phase at its low clamp every cycle, so the low side stays off until
+* the reference passes the divided output.
+XRT VDD timer VSS rhigh w=0.5u l=54u
 XCT timer VSS cap_cmim w=28u l=28u
 XMC1 timer HOLDF VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMC2 timer RSTR VSS VSS sg13_lv_nmos w=1u l=0.13u

@@ -21,7 +21,30 @@ Power-stage diodes in the PDK models
    switching node, which swings to -1.7 V until the channel conducts in reverse. With the default
    ``reltol`` the solver cannot follow that edge. The benches use ``method=gear reltol=1e-4``, which
    follows it at the cost of more time points. A test of the power stage alone with a 150 mA load and 3 ns
-   dead time shows the swing (``swmin`` of -1.74 V).
+   dead time shows the swing (``swmin`` of -1.74 V). A Schottky array of the PDK on each side of SW
+   (2000 units, about 0.7 ohm) now carries the inductor current during dead time at about 0.5 V, and
+   the same test then runs at the default ``reltol`` in both continuous and discontinuous conduction.
+
+Large supply capacitors in the benches
+   With a 2 nF capacitor on VDD behind 0.5 ohm, and a 4.7 uF capacitor on VIN, runs of the controller
+   stopped with "timestep too small" at the nodes ``vdd`` and ``vin`` within a microsecond of the
+   release. The same deck with a plain 0.1 ohm VDD source ran through (own deck ``ctrl``, tt). The
+   benches now feed VDD through 0.1 ohm and VIN through 20 mohm, with no bench capacitor.
+
+Closed-loop runs stop with "timestep too small"
+   This is the open failure of the first cut. Every closed-loop run (``steady``, ``startup``,
+   ``load_step`` and the controller-only deck ``ctrl``, all at tt) stops with "timestep too small"
+   between 0.1 and 2 us after the release, naming the node ``vdd``, ``vin`` or ``xdut.pg`` or a
+   Schottky diode of the power stage. The last events before each stop are ordinary edges: a rising
+   CKR or CKD edge clocking the phase counters, the first arming edge, or a high-side turn-off. The same
+   power path (level shifters, supervisor, drivers, power stage and dead-time logic) driven from ideal
+   sources, and the power stage alone in continuous and discontinuous conduction, run through at the
+   default tolerances. These were tried on the whole converter and each still stopped: ``reltol`` of
+   1e-3 and 1e-4, ``abstol`` of 1e-9 and 1e-8 with ``vntol=1e-5``, ``rshunt`` of 1e9 and 1e10, the
+   trapezoidal method, the KLU solver, gate resistors of 3 ohm on the power FETs, a 2 ohm or 1 mohm VDD
+   feed with and without 100 pF, the VCO hold with its bottom switch left closed, and the Schmitt
+   triggers of the sequencer replaced by inverters. The cause is not found yet, so no closed-loop figure
+   exists and every closed-loop row stays open.
 
 Operating point of the whole converter
    With ``reltol=1e-4`` the operating point of the whole converter failed after gmin and source stepping.
@@ -61,3 +84,27 @@ Rings pulling each other through the bias lines
    100 pF of gate load behind a 4.6 uA diode. Per-ring filters of about 100 kohm fixed the coupling but
    gave a 10 us time constant, so that from power-up neither ring oscillated within 4 us in the whole
    converter. The core is being rebuilt with one current source per ring.
+
+Logic
+-----
+
+Simulation cost of the standard cells
+   The first phase detector, guard and sequencer held about 720 transistors, mostly flip-flops and
+   delay cells, and every PSP transistor costs about 12 us for each Newton iteration whether it
+   switches or not. The low-side enable, an eight-flop shift register, became an rhigh and cap_cmim
+   timer of about 1 us with a Schmitt trigger, the enable filter an RC with a Schmitt trigger, and the
+   guard reuses the comparison bits of the phase detector. The controller fell to about 350
+   transistors and the whole converter to about 600.
+
+Delay lines
+-----------
+
+Device count of the delay lines
+   The first delay line held 114 transistors (12 loaded and 2 unloaded starved stages, a complementary
+   input with a changeover switch). Five loaded stages fed 1:1 from the line current and an NMOS pair
+   whose difference is mirrored into the line hold the gains at tt with 50 transistors.
+
+Gain spread of VCDL2
+   VCDL2 gives 801 ns/V at tt but about 1530 ns/V at slow_cold in the 10 MHz range, because its pair is
+   not degenerated and the bias current is lower there (``vcdl_tau``, own configuration). This is
+   outside the loop budget and is not fixed yet.
