@@ -33,18 +33,39 @@ Large supply capacitors in the benches
 
 Closed-loop runs stop with "timestep too small"
    This is the open failure of the first cut. Every closed-loop run (``steady``, ``startup``,
-   ``load_step`` and the controller-only deck ``ctrl``, all at tt) stops with "timestep too small"
-   between 0.1 and 2 us after the release, naming the node ``vdd``, ``vin`` or ``xdut.pg`` or a
-   Schottky diode of the power stage. The last events before each stop are ordinary edges: a rising
-   CKR or CKD edge clocking the phase counters, the first arming edge, or a high-side turn-off. The same
-   power path (level shifters, supervisor, drivers, power stage and dead-time logic) driven from ideal
-   sources, and the power stage alone in continuous and discontinuous conduction, run through at the
-   default tolerances. These were tried on the whole converter and each still stopped: ``reltol`` of
-   1e-3 and 1e-4, ``abstol`` of 1e-9 and 1e-8 with ``vntol=1e-5``, ``rshunt`` of 1e9 and 1e10, the
-   trapezoidal method, the KLU solver, gate resistors of 3 ohm on the power FETs, a 2 ohm or 1 mohm VDD
-   feed with and without 100 pF, the VCO hold with its bottom switch left closed, and the Schmitt
-   triggers of the sequencer replaced by inverters. The cause is not found yet, so no closed-loop figure
-   exists and every closed-loop row stays open.
+   ``load_step`` and a copy of the design with SW loaded by 1 kohm instead of the board, all at tt)
+   stops with "timestep too small" between 0.1 and 2 us after the release, naming the node ``vdd``,
+   ``vin`` or ``xdut.pg`` or a Schottky diode of the power stage. The last events before each stop are
+   ordinary edges: a rising CKR or CKD edge clocking the phase counters, the first arming edge, or a
+   high-side turn-off. The same power path (level shifters, supervisor, drivers, power stage and
+   dead-time logic) driven from ideal sources, and the power stage alone in continuous and discontinuous
+   conduction, run through at the default tolerances. These were tried on the whole converter or on the
+   controller alone, and each still stopped: ``reltol`` of 1e-3 and 1e-4, ``abstol`` of 1e-9 and 1e-8
+   with ``vntol=1e-5``, ``rshunt`` of 1e9 and 1e10, the trapezoidal method, the KLU solver, gate
+   resistors of 3 ohm on the power FETs, a 2 ohm or 1 mohm VDD feed with and without 100 pF, the VCO
+   hold with its bottom switch left closed, and the Schmitt triggers of the sequencer replaced by
+   inverters. The cause is not found yet, so no closed-loop figure exists and every closed-loop row
+   stays open. Diagnostic copies of the design (not kept in the repository), each run once at tt from
+   power-up with EN at 2 us, narrow it down. The controller with the power path replaced by gate loads
+   still stops (at 2.24 us), and so does the controller without the VIN side at all (2.33 us). The
+   matched core alone, with its resets and holds driven from sources (hold pulses of 30 ns at 2.5 and
+   2.8 us), runs through 3.5 us, the logic alone driven by ideal clocks runs through 3.5 us, and the
+   whole controller with HOLDR and HOLDF disconnected from the core runs through 3.5 us. The stop
+   therefore needs the guard's holds acting on the core inside the loop. Filtering the hold decode so
+   that a hold asserts only after a delay cell did not help (stop at 2.39 us). Either VCO hold alone is
+   enough for the stop (HOLDR only: 2.29 us, HOLDF only: 2.39 us), and so is the pair of VCO holds with
+   the delay lines never held (2.43 us). The next step is to look at the VCO hold when it lands right
+   after the ring's own edge, which is when the guard asserts it. The longest run, ``signoff sim
+   signoff/nukphase.toml steady --corner tt --at fsel=0`` with ``reltol=1e-4``, lasted 3 us after the
+   release and took 48678 time points, 14597 of them rejected.
+
+Release with a charged output
+   In that run the output started at 1.2 V with 150 mA of load. The release duty is about 0.05 of a
+   cycle and the low-side timer enables the low side 150 ns later, so the synchronous stage pulled the
+   output down to 0.75 V (VIN power went negative, to -250 mW) before the integrator wound up, and the
+   output was rising again through 0.95 V when the run stopped. The loop polarity is right, but a
+   release into a charged output needs the low side held off until the phase has grown, as for a
+   restart with VREF at zero. This is not fixed yet.
 
 Operating point of the whole converter
    With ``reltol=1e-4`` the operating point of the whole converter failed after gmin and source stepping.

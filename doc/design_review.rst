@@ -105,3 +105,19 @@ the plan against the specification added rows 12 and 13. Runs named ``signoff ru
      - After each release the low-side FET stays off until eight reference cycles in a row have passed
        without the low clamp, which the phase reaches only while FB is above VREF.
      - ``make precharged`` starts with the output at 1.2 V and VREF at zero.
+
+What has been run
+-----------------
+
+The closed-loop benches (``steady``, ``load_step``, ``startup``) run in CI but stop with "timestep
+too small" early in each run, so the tests named for rows 1, 2, 6, 8, 10 and 13 give no figure yet.
+The own runs ``make en-early``, ``make vref-drop``, ``make en-toggle``, ``make precharged`` and
+``make supply-order`` exist as decks and make targets and have not been run, for the same reason.
+``vco_pair`` (rows 3 and 4) runs in CI on the schematic: its offset without mismatch is -0.30 mV at tt,
+and its 3-sigma offset misses the row. ``make fv`` has been run in parts: the final delay lines at tt
+in both ranges (row 12: the delay changes by 2.9% for VCDL1 and 5.0% for VCDL2 between a common mode
+of 0 and 0.6 V), an earlier version of the same stage at slow_cold and fast_cold (2.5% to 8.7%), and
+the VCOs at tt. The one closed-loop run that lasted longest (``steady`` at
+tt, 3 us after the release) shows the problem of row 13 in another form: the release duty of about
+0.05 with the low side already enabled pulls the charged output down to 0.75 V before the integrator
+catches up, which the design notes record.

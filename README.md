@@ -25,7 +25,19 @@ nukphase is a synchronous buck converter for IHP SG13G2 whose compensator works 
 
 ## Results
 
-See the section "Status" in [doc/design_notes.rst](doc/design_notes.rst) for the figures of each run and the rows still open. Every figure in this project comes from the schematic (no block is drawn yet), and each names the command that made it.
+Every figure below comes from the schematic (no block is drawn yet) at the typical corner (tt, VDD 1.2 V, VIN 3.3 V, 27 C) unless a corner is named. The closed loop does not yet run through a whole bench: every closed-loop transient stops with "timestep too small" in ngspice within a few microseconds of the release, so no row of the converter as a whole is met yet. The design notes hold the record of that failure and the pending list holds every open row.
+
+| Figure | Value | Run |
+|---|---|---|
+| Bias output current, each of three | 4.59 uA (3.48 at slow_hot, 5.95 at fast_cold) | `signoff sim signoff/nukphase.toml bias_start`, all four corners |
+| Bias start-up after the 10 us supply ramp | 0 us at all four corners (row: at most 2 us) | same |
+| VCO frequency at 0.6 V, 10 MHz range | 10.03 MHz | `signoff sim signoff/nukphase.toml vco_pair --corner tt --samples 0 --at fsel=0` |
+| VCO gain and f/K_VCO, 10 MHz range | 0.904 MHz/V, 11.1 V | same |
+| Pair offset without mismatch | -0.30 mV (check: within 2 mV) | same |
+| Output offset from 25 mismatch samples | sigma about 30 mV in both ranges (row: 24 mV at 3 sigma, unmet) | `signoff sim signoff/nukphase.toml vco_pair` |
+| VCDL1 delay and gain | 7.8 ns, 27.9 ns/V | `signoff sim benches/own.toml vcdl_tau --corner tt --at fsel=0` |
+| VCDL2 delay and gain | 70.8 ns, 801 ns/V | same |
+| Controller current, first 3 us after the release | 0.18 mA (row: at most 0.6 mA, not measured by the row) | `signoff sim signoff/nukphase.toml steady --corner tt --at fsel=0`, stopped at 5 us |
 
 ## Setting up and running
 
