@@ -100,6 +100,16 @@ Low VCO gain
    The first VCO gave 0.17 MHz/V. Its 4/0.3 um switches limited the current on slow input ramps and the
    current sources sat in triode. Wider short switches fixed the gain.
 
+Range ratio of the VCO
+   With the ring current simply doubled, the 20 MHz range ran at 16 MHz: the current source sat near
+   triode and the hold switch dropped 38 mV, and the ring frequency is sublinear in its current. The
+   source is now 7 um long for the same area, the hold switch and ring devices are wider, and the range
+   switch raises the current 2.5 times.
+
+Input parameter clash in the f(V) bench
+   The first f(V) runs named the VCO input ``vin``, which the corner also sets (the power input), so
+   the input sat at 3.3 V. It is now ``vctl``.
+
 Rings pulling each other through the bias lines
    Both rings drifted by about 1% in the first microsecond when they shared bias lines with about
    100 pF of gate load behind a 4.6 uA diode. Per-ring filters of about 100 kohm fixed the coupling but
@@ -124,6 +134,16 @@ Device count of the delay lines
    The first delay line held 114 transistors (12 loaded and 2 unloaded starved stages, a complementary
    input with a changeover switch). Five loaded stages fed 1:1 from the line current and an NMOS pair
    whose difference is mirrored into the line hold the gains at tt with 50 transistors.
+
+Mirror ratios with wide fingers
+   A 16 um single-finger device gave about three times the current of an 8 um one, because the model's
+   current per width grows with the finger width. Every mirror of the delay lines is built from 2 um
+   fingers scaled by ``ng``.
+
+Swallowed pulses in VCDL2
+   With the stages fed at half the line current each stage took about 28 ns, so at slow_cold an edge
+   entered before the last one had left and pulses were lost. The stages now run 1:1 from the line
+   current with smaller capacitors.
 
 Gain spread of VCDL2
    VCDL2 gives 801 ns/V at tt but about 1530 ns/V at slow_cold in the 10 MHz range, because its pair is

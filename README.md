@@ -48,7 +48,7 @@ make run      # the converter starting up at the typical corner: prints its figu
 make test     # what CI runs: unit tests, then signoff run on each configuration, the pending list and the CPU time of each bench
 ```
 
-`.ci/run` installs what is missing and then calls `make test`.
+`.ci/run` installs what is missing and then calls `make test`. A whole CI run took 47 minutes on 8 cores, most of it in the 200 mismatch runs of `vco_pair` and in closed-loop runs that reach their 12-minute limit. Until the closed-loop failure in the design notes is mended, `make run` stops inside the start-up transient and writes no plot.
 
 ## Layout of the repository
 
