@@ -54,10 +54,13 @@ Closed-loop runs stop with "timestep too small"
    therefore needs the guard's holds acting on the core inside the loop. Filtering the hold decode so
    that a hold asserts only after a delay cell did not help (stop at 2.39 us). Either VCO hold alone is
    enough for the stop (HOLDR only: 2.29 us, HOLDF only: 2.39 us), and so is the pair of VCO holds with
-   the delay lines never held (2.43 us). The next step is to look at the VCO hold when it lands right
-   after the ring's own edge, which is when the guard asserts it. The longest run, ``signoff sim
-   signoff/nukphase.toml steady --corner tt --at fsel=0`` with ``reltol=1e-4``, lasted 3 us after the
-   release and took 48678 time points, 14597 of them rejected.
+   the delay lines never held (2.43 us). The core alone held for 13 ns right after every one of its own
+   CKR edges, from an RC one-shot, runs through 3.5 us, and Schmitt triggers between the core and the
+   logic on CKR and CKD do not help (stop at 2.40 us). So neither the timing of the hold nor a clock
+   parked at mid-rail is enough to explain the stop. The next step is to drive the holds from the guard
+   while the counters are replaced by ideal edge counters, to find which part of the loop the stop
+   needs. The longest run, ``signoff sim signoff/nukphase.toml steady --corner tt --at fsel=0`` with
+   ``reltol=1e-4``, lasted 3 us after the release and took 48678 time points, 14597 of them rejected.
 
 Release with a charged output
    In that run the output started at 1.2 V with 150 mA of load. The release duty is about 0.05 of a
