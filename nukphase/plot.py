@@ -11,7 +11,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from .measure import MeasureError, crossings, pair_phases, read_table  # noqa: E402
+from .measure import MeasureError, read_table  # noqa: E402
+from .post import phase_figures  # noqa: E402
 
 
 def find(source, name):
@@ -27,8 +28,7 @@ def find(source, name):
 def startup(source, out, title="Start-up on the reference ramp"):
     table = read_table(find(source, "startup.dat"), ["vout", "vref", "ckr", "ckd"])
     time = table["time"] * 1e6
-    swing = (table["ckr"].max() + table["ckr"].min()) / 2
-    phases, edges = pair_phases(crossings(table["time"], table["ckr"], swing), crossings(table["time"], table["ckd"], swing))
+    phases, edges, _ = phase_figures(table)
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(7, 5), dpi=100)
     upper.plot(time, table["vout"], label="VOUT", linewidth=0.8)
     upper.plot(time, 2 * table["vref"], label="2 x VREF", linewidth=0.8, linestyle="--")

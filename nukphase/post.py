@@ -26,6 +26,18 @@ def clock_edges(table, column):
     return crossings(table["time"], wave, level)
 
 
+def phase_figures(table):
+    """VCO phase of every period, paired by count from the first reference edge, and its extremes."""
+    phase, edges = pair_phases(clock_edges(table, "ckr"), clock_edges(table, "ckd"))
+    figures = {
+        "phase_min_cycles": float(phase.min()),
+        "phase_max_cycles": float(phase.max()),
+        "first_duty_cycles": float(phase[0]),
+        "cycles": len(phase),
+    }
+    return phase, edges, figures
+
+
 def steady(folder):
     table = read_table(folder / "steady.dat", ["vout", "vref", "ckr", "pin", "pvdd", "pout", "ivdd"])
     time = table["time"]
@@ -80,24 +92,17 @@ def startup(folder):
         raise MeasureError("the reference does not make one clean ramp")
     ramp = low[0] - (high[0] - low[0]) / 8
     final = mean_over(time, vout, time[-1] - 1e-6, time[-1])
-    phases, _ = pair_phases(clock_edges(table, "ckr"), clock_edges(table, "ckd"))
     return {
         "settle_us": settle_time(time, vout, final, STARTUP_BAND * final, ramp) * 1e6,
-        "phase_min_cycles": float(phases.min()),
-        "phase_max_cycles": float(phases.max()),
-        "first_duty_cycles": float(phases[0]),
-        "cycles": len(phases),
+        **phase_figures(table)[2],
     }
 
 
 def phases(folder):
     """Phase extremes and output peak of an own run that disturbs the loop (EN, VREF or a charged output)."""
     table = read_table(folder / "phases.dat", ["vout", "ckr", "ckd"])
-    phase, _ = pair_phases(clock_edges(table, "ckr"), clock_edges(table, "ckd"))
     return {
-        "phase_min_cycles": float(phase.min()),
-        "phase_max_cycles": float(phase.max()),
-        "first_duty_cycles": float(phase[0]),
+        **phase_figures(table)[2],
         "vout_max_v": float(table["vout"].max()),
         "vout_min_v": float(table["vout"].min()),
     }
