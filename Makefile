@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test unit signoff pending cpu run clean fv en-early vref-drop en-toggle precharged supply-order
+.PHONY: all build test unit signoff pending cpu count run clean fv en-early vref-drop en-toggle precharged supply-order
 
 all: test
 
@@ -21,6 +21,9 @@ signoff: build
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
+
+count:
+	$(PYTHON) -m nukphase.count
 
 cpu:
 	@for folder in build/signoff/*/spec; do \
