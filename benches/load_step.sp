@@ -3,16 +3,19 @@
 .include ../circuits/nukphase.spice
 .include board.spice
 .include harness.spice
+.include recipe.spice
+.include initial.spice
 
-.param vdd=1.2 vin=3.0 fsel=0 vout0=1.2
-.param tstep=25u tstop=37u
+.param vdd=1.2 vin=3.0 fsel=0 powered=1
+.param tstep=5u tstop=17u
+.csparam tstop={tstop}
 
-XBOARD sw vout 0 board vout0={vout0}
+* The initial state was taken at 150 mA, so the inductor starts 100 mA lower, at the 50 mA load.
+XBOARD sw vout 0 board il0={il_start - 100m} vout0={vout_start}
 VLOAD vout load 0
-ILOAD load 0 pwl(0 0 {ten} 0 {ten+100n} 50m {tstep} 50m {tstep+100n} 200m)
+ILOAD load 0 pwl(0 50m {tstep} 50m {tstep+100n} 200m)
 
-.options method=gear reltol=1e-4
-.tran 2n {tstop} 0 2n uic
+.tran 2n {tstop} 0 {tmax} uic
 .save v(vout) v(xdut.ckr) i(vload) v(vin) v(sw) v(xdut.pg) v(xdut.ng)
 
 .control
@@ -20,24 +23,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
+let stop = 0*time + tstop
 let ckr = v(xdut.ckr)
-let vout = v(vout)
+let pg = v(xdut.pg)
+let ng = v(xdut.ng)
 let iload = i(vload)
-wrdata load_step.dat vout ckr iload
-
-* stress on the power devices
-let pmos_vds = abs(v(vin) - v(sw))
-let pmos_vgs = abs(v(vin) - v(xdut.pg))
-let pmos_vgd = abs(v(sw) - v(xdut.pg))
-let nmos_vds = abs(v(sw))
-let nmos_vgs = abs(v(xdut.ng))
-let nmos_vgd = abs(v(xdut.ng) - v(sw))
-meas tran pmos_vds_max max pmos_vds
-meas tran pmos_vgs_max max pmos_vgs
-meas tran pmos_vgd_max max pmos_vgd
-meas tran nmos_vds_max max nmos_vds
-meas tran nmos_vgs_max max nmos_vgs
-meas tran nmos_vgd_max max nmos_vgd
+wrdata load_step.dat stop vin sw pg ng vout ckr iload
 rusage all
 .endc
 .end

@@ -1,5 +1,6 @@
 """Waveform measurements that the bench decks cannot express: edge pairing, cycle averages, settling."""
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -43,6 +44,32 @@ def read_table(path, columns):
             raise MeasureError(f"{path}: no column {column} (found {', '.join(names[1:])})")
         table[column] = data[:, names.index(key)]
     return table
+
+
+def read_rusage(path):
+    """Accepted and rejected time points and transient CPU seconds from an ngspice log with `rusage all`."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such log")
+    text = path.read_text(errors="replace")
+    figures = {}
+    for key, label in (("accepted", "Accepted timepoints"), ("rejected", "Rejected timepoints"),
+                       ("cpu_s", "Transient analysis time")):
+        found = re.findall(rf"^{label}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise MeasureError(f"{path}: expected one line '{label} = ...', found {len(found)}")
+        try:
+            figures[key] = float(found[0])
+        except ValueError:
+            raise MeasureError(f"{path}: not a number: {label} = {found[0]}") from None
+    return figures
+
+
+def reached_end(table):
+    """Checks that a transient ran to the stop time that the deck wrote into its stop column."""
+    stop = table["stop"][0]
+    if table["time"][-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"the run stopped at {table['time'][-1] * 1e6:.4g} us of {stop * 1e6:.4g} us")
 
 
 def crossings(time, value, level, rising=True):

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from .measure import (MeasureError, crossings, cycle_averages, mean_over, pair_phases, peak_to_peak, quiet_start,
-                      read_table, settle_time)
+                      reached_end, read_rusage, read_table, settle_time)
 
 # settling rule of the steady and load-step benches
 QUIET_WINDOW = 2e-6
@@ -26,6 +26,41 @@ def clock_edges(table, column):
     return crossings(table["time"], wave, level)
 
 
+def closed_loop(folder, name, columns):
+    """Waveforms of a closed-loop run that reached its end, with the power stage nodes of the stress figures."""
+    table = read_table(folder / f"{name}.dat", ["stop", "vin", "sw", "pg", "ng", *columns])
+    reached_end(table)
+    return table
+
+
+def stress(table):
+    """Largest terminal voltages of the two power FETs over the whole run."""
+    vin, sw, pg, ng = table["vin"], table["sw"], table["pg"], table["ng"]
+    return {
+        "hs_vds_max": float(abs(vin - sw).max()),
+        "hs_vgs_max": float(abs(vin - pg).max()),
+        "hs_vgd_max": float(abs(sw - pg).max()),
+        "ls_vds_max": float(abs(sw).max()),
+        "ls_vgs_max": float(abs(ng).max()),
+        "ls_vgd_max": float(abs(ng - sw).max()),
+    }
+
+
+def run_cost(folder, table, edges):
+    """Time points and CPU of the run, per switching period and per simulated microsecond."""
+    usage = read_rusage(folder / "run.log")
+    simulated_us = (table["time"][-1] - table["time"][0]) * 1e6
+    periods = len(edges) - 1
+    if periods < 1:
+        raise MeasureError("no whole switching period in the run")
+    return {
+        "points": usage["accepted"],
+        "rejected": usage["rejected"],
+        "points_per_period": usage["accepted"] / periods,
+        "cpu_s_per_us": usage["cpu_s"] / simulated_us,
+    }
+
+
 def phase_figures(table):
     """VCO phase of every period, paired by count from the first reference edge, and its extremes."""
     phase, edges = pair_phases(clock_edges(table, "ckr"), clock_edges(table, "ckd"))
@@ -39,7 +74,7 @@ def phase_figures(table):
 
 
 def steady(folder):
-    table = read_table(folder / "steady.dat", ["vout", "vref", "ckr", "pin", "pvdd", "pout", "ivdd"])
+    table = closed_loop(folder, "steady", ["vout", "vref", "ckr", "pin", "pvdd", "pout", "ivdd"])
     time = table["time"]
     edges = clock_edges(table, "ckr")
     ends, averages = cycle_averages(time, table["vout"], edges)
@@ -58,11 +93,13 @@ def steady(folder):
         "ictrl_ma": mean("ivdd") * 1e3,
         "quiet_us": start * 1e6,
         "fsw_mhz": (len(window) - 1) / (last - first) * 1e-6,
+        **stress(table),
+        **run_cost(folder, table, edges),
     }
 
 
 def load_step(folder):
-    table = read_table(folder / "load_step.dat", ["vout", "ckr", "iload"])
+    table = closed_loop(folder, "load_step", ["vout", "ckr", "iload"])
     time, vout = table["time"], table["vout"]
     load = table["iload"]
     step = crossings(time, load, (load.min() + load.max()) / 2)
@@ -80,11 +117,13 @@ def load_step(folder):
         "undershoot_mv": (settled - vout[after].min()) * 1e3,
         "settle_us": settle_time(ends, averages, final, RECOVERY_BAND, step) * 1e6,
         "quiet_us": quiet * 1e6,
+        **stress(table),
+        **run_cost(folder, table, edges),
     }
 
 
 def startup(folder):
-    table = read_table(folder / "startup.dat", ["vout", "vref", "ckr", "ckd"])
+    table = closed_loop(folder, "startup", ["vout", "vref", "ckr", "ckd"])
     time, vout, vref = table["time"], table["vout"], table["vref"]
     top = vref.max()
     low, high = crossings(time, vref, 0.1 * top), crossings(time, vref, 0.9 * top)
@@ -95,12 +134,14 @@ def startup(folder):
     return {
         "settle_us": settle_time(time, vout, final, STARTUP_BAND * final, ramp) * 1e6,
         **phase_figures(table)[2],
+        **stress(table),
+        **run_cost(folder, table, clock_edges(table, "ckr")),
     }
 
 
 def phases(folder):
     """Phase extremes and output peak of an own run that disturbs the loop (EN, VREF or a charged output)."""
-    table = read_table(folder / "phases.dat", ["vout", "ckr", "ckd"])
+    table = closed_loop(folder, "phases", ["vout", "ckr", "ckd"])
     return {
         **phase_figures(table)[2],
         "vout_max_v": float(table["vout"].max()),

@@ -169,6 +169,26 @@ def test_read_table_needs_each_column(tmp_path):
 
 # bench figures
 
+RUSAGE = """Transient timepoints = 30300
+Accepted timepoints = 30000
+Rejected timepoints = 300
+Total analysis time (seconds) = 125
+Transient analysis time = 120
+"""
+
+
+def closed_loop(folder, name, columns, stop=None):
+    """Writes a closed-loop bench's waveform file, with its stop column and power stage nodes, and its log.
+
+    The switching node swings from -0.5 V to VIN + 0.4 V, and the gates swing between the rails."""
+    time = columns["time"]
+    square = clock(time)
+    vin = np.full_like(time, 3.3)
+    extra = {"stop": np.full_like(time, time[-1] if stop is None else stop), "vin": vin,
+             "sw": square / 1.2 * 4.2 - 0.5, "pg": vin - square / 1.2 * 3.3, "ng": 3.3 - square / 1.2 * 3.3}
+    write(folder / f"{name}.dat", {**columns, **extra})
+    (folder / "run.log").write_text(RUSAGE)
+
 def steady_wave(error, ripple):
     time = np.arange(0, 12e-6, 0.5e-9)
     settle = 0.05 * np.exp(-time / 0.5e-6)
@@ -181,7 +201,7 @@ def steady_wave(error, ripple):
 @pytest.mark.parametrize("error", [0.005, -0.003])
 def test_steady_figures(tmp_path, error):
     _, columns = steady_wave(error, 0.004)
-    write(tmp_path / "steady.dat", columns)
+    closed_loop(tmp_path, "steady", columns)
     figures = post.steady(tmp_path)
     # the quiet window may start with up to the drift limit still to go
     assert figures["vout_error_mv"] == pytest.approx(error * 1e3, abs=0.5)
@@ -196,7 +216,7 @@ def test_steady_figures(tmp_path, error):
 def test_steady_fails_without_its_clock(tmp_path):
     _, columns = steady_wave(0.0, 0.004)
     columns["ckr"] = np.zeros_like(columns["ckr"])
-    write(tmp_path / "steady.dat", columns)
+    closed_loop(tmp_path, "steady", columns)
     with pytest.raises(MeasureError):
         post.steady(tmp_path)
 
@@ -214,7 +234,7 @@ def load_step_wave(dip_first):
 @pytest.mark.parametrize("dip_first", [True, False])
 def test_load_step_picks_the_lowest_point(tmp_path, dip_first):
     columns = load_step_wave(dip_first)
-    write(tmp_path / "load_step.dat", columns)
+    closed_loop(tmp_path, "load_step", columns)
     figures = post.load_step(tmp_path)
     after = columns["time"] >= 10e-6
     assert figures["undershoot_mv"] == pytest.approx((1.2 - columns["vout"][after].min()) * 1e3, abs=0.05)
@@ -240,7 +260,7 @@ def startup_wave(phases):
 
 @pytest.mark.parametrize("phases", [[0.1, -0.05, 0.3, 0.95, 0.5], [0.5, 0.95, 0.3, -0.05, 0.1]])
 def test_startup_phase_extremes_in_either_order(tmp_path, phases):
-    write(tmp_path / "startup.dat", startup_wave(phases))
+    closed_loop(tmp_path, "startup", startup_wave(phases))
     figures = post.startup(tmp_path)
     assert figures["phase_min_cycles"] == pytest.approx(-0.05, abs=0.01)
     assert figures["phase_max_cycles"] == pytest.approx(0.95, abs=0.01)
@@ -248,7 +268,7 @@ def test_startup_phase_extremes_in_either_order(tmp_path, phases):
 
 
 def test_startup_settling_from_the_ramp(tmp_path):
-    write(tmp_path / "startup.dat", startup_wave([0.1, 0.2]))
+    closed_loop(tmp_path, "startup", startup_wave([0.1, 0.2]))
     figures = post.startup(tmp_path)
     # 2 vref reaches 98% of 1.2 V at 9.8 us into the ramp
     assert figures["settle_us"] == pytest.approx(9.8, abs=0.05)
@@ -263,9 +283,50 @@ def test_post_exits_non_zero_on_a_missing_file(tmp_path, capsys):
 def test_phases_of_a_disturbed_loop_in_either_order(tmp_path, phases):
     columns = startup_wave(phases)
     columns["vout"] = np.linspace(1.2, 1.25, len(columns["time"]))
-    write(tmp_path / "phases.dat", {name: columns[name] for name in ("time", "vout", "ckr", "ckd")})
+    closed_loop(tmp_path, "phases", {name: columns[name] for name in ("time", "vout", "ckr", "ckd")})
     figures = post.phases(tmp_path)
     assert figures["phase_max_cycles"] == pytest.approx(1.2, abs=0.01)
     assert figures["phase_min_cycles"] == pytest.approx(0.1, abs=0.01)
     assert figures["vout_max_v"] == pytest.approx(1.25)
     assert figures["vout_min_v"] == pytest.approx(1.2)
+
+
+def test_stress_of_the_power_fets(tmp_path):
+    _, columns = steady_wave(0.0, 0.004)
+    closed_loop(tmp_path, "steady", columns)
+    figures = post.steady(tmp_path)
+    # SW from -0.5 V to 3.7 V against VIN 3.3 V, gates rail to rail
+    assert figures["hs_vds_max"] == pytest.approx(3.8, abs=1e-3)
+    assert figures["ls_vds_max"] == pytest.approx(3.7, abs=1e-3)
+    assert figures["hs_vgs_max"] == pytest.approx(3.3, abs=1e-3)
+    assert figures["ls_vgs_max"] == pytest.approx(3.3, abs=1e-3)
+    assert figures["hs_vgd_max"] == pytest.approx(3.8, abs=1e-3)
+    assert figures["ls_vgd_max"] == pytest.approx(3.8, abs=1e-3)
+
+
+def test_run_cost_per_period_and_microsecond(tmp_path):
+    _, columns = steady_wave(0.0, 0.004)
+    closed_loop(tmp_path, "steady", columns)
+    figures = post.steady(tmp_path)
+    # 12 us at 10 MHz: 119 whole periods from the first rising edge
+    assert figures["points"] == 30000
+    assert figures["rejected"] == 300
+    assert figures["points_per_period"] == pytest.approx(30000 / 119, rel=1e-6)
+    assert figures["cpu_s_per_us"] == pytest.approx(120 / 12, rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["steady", "load_step", "startup"])
+def test_a_run_that_stopped_early_fails(tmp_path, name):
+    columns = {"steady": lambda: steady_wave(0.0, 0.004)[1], "load_step": lambda: load_step_wave(True),
+               "startup": lambda: startup_wave([0.1, 0.2])}[name]()
+    closed_loop(tmp_path, name, columns, stop=columns["time"][-1] * 1.5)
+    with pytest.raises(MeasureError, match="stopped at"):
+        getattr(post, name)(tmp_path)
+
+
+def test_a_log_without_its_time_points_fails(tmp_path):
+    _, columns = steady_wave(0.0, 0.004)
+    closed_loop(tmp_path, "steady", columns)
+    (tmp_path / "run.log").write_text(RUSAGE.replace("Accepted", "Counted"))
+    with pytest.raises(MeasureError, match="Accepted timepoints"):
+        post.steady(tmp_path)

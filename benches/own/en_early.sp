@@ -3,27 +3,30 @@
 .include ../../circuits/nukphase.spice
 .include ../board.spice
 .include ../harness.spice
+.include ../recipe.spice
 
 .param vdd=1.2 vin=3.3 fsel=0
-.param tref=12u tramp=10u tstop=34u
+.param tref=11u tramp=10u tstop=34u
+.csparam tstop={tstop}
 
 XBOARD sw vout 0 board
 RLOAD vout 0 24
 
-.options method=gear reltol=1e-4
-.tran 2n {tstop} 0 2n uic
-.save v(vout) v(vrefsrc) v(xdut.ckr) v(xdut.ckd)
+.tran 2n {tstop} 0 {tmax} uic
+.save v(vout) v(vrefsrc) v(xdut.ckr) v(xdut.ckd) v(vin) v(sw) v(xdut.pg) v(xdut.ng)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
+let stop = 0*time + tstop
 let vref = v(vrefsrc)
 let ckr = v(xdut.ckr)
 let ckd = v(xdut.ckd)
-let vout = v(vout)
-wrdata startup.dat vout vref ckr ckd
+let pg = v(xdut.pg)
+let ng = v(xdut.ng)
+wrdata startup.dat stop vin sw pg ng vout vref ckr ckd
 rusage all
 .endc
 .end

@@ -3,27 +3,31 @@
 .include ../../circuits/nukphase.spice
 .include ../board.spice
 .include ../harness.spice
+.include ../recipe.spice
+.include ../initial.spice
 
-.param vdd=1.2 vin=3.3 fsel=0 iload=150m
-.param kick=0.3 tkick=1u tenoff=10u tstop=20u
+.param vdd=1.2 vin=3.3 fsel=0 iload=150m powered=1
+.param tenoff=4u tstop=14u
+.csparam tstop={tstop}
 
-XBOARD sw vout 0 board vout0=1.2
+XBOARD sw vout 0 board il0={il_start} vout0={vout_start}
 VLOAD vout load 0
-ILOAD load 0 pwl(0 0 {ten} 0 {ten+100n} {iload})
+ILOAD load 0 {iload}
 
-.options method=gear reltol=1e-4
-.tran 2n {tstop} 0 2n uic
-.save v(vout) v(xdut.ckr) v(xdut.ckd)
+.tran 2n {tstop} 0 {tmax} uic
+.save v(vout) v(xdut.ckr) v(xdut.ckd) v(vin) v(sw) v(xdut.pg) v(xdut.ng)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
+let stop = 0*time + tstop
 let ckr = v(xdut.ckr)
 let ckd = v(xdut.ckd)
-let vout = v(vout)
-wrdata phases.dat vout ckr ckd
+let pg = v(xdut.pg)
+let ng = v(xdut.ng)
+wrdata phases.dat stop vin sw pg ng vout ckr ckd
 rusage all
 .endc
 .end

@@ -3,27 +3,30 @@
 .include ../../circuits/nukphase.spice
 .include ../board.spice
 .include ../harness.spice
+.include ../recipe.spice
 
 .param vdd=1.2 vin=3.3 fsel=0
 .param tref=4u tramp=10u tstop=18u
+.csparam tstop={tstop}
 
 VISW sw swl 0
 XBOARD swl vout 0 board vout0=1.2
 RLOAD vout 0 120
 
-.options method=gear reltol=1e-4
-.tran 2n {tstop} 0 2n uic
-.save v(vout) v(xdut.ckr) v(xdut.ckd) i(visw)
+.tran 2n {tstop} 0 {tmax} uic
+.save v(vout) v(xdut.ckr) v(xdut.ckd) i(visw) v(vin) v(sw) v(xdut.pg) v(xdut.ng)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
+let stop = 0*time + tstop
 let ckr = v(xdut.ckr)
 let ckd = v(xdut.ckd)
-let vout = v(vout)
-wrdata phases.dat vout ckr ckd
+let pg = v(xdut.pg)
+let ng = v(xdut.ng)
+wrdata phases.dat stop vin sw pg ng vout ckr ckd
 meas tran il_min_a min i(visw)
 rusage all
 .endc

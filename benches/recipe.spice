@@ -1,0 +1,2 @@
+* Numerical recipe of every closed-loop deck
+.param tmax=2n

@@ -1,0 +1,24 @@
+from pathlib import Path
+
+import pytest
+
+from nukphase.count import CountError, block_counts
+
+CASES = Path(__file__).parent / "cases" / "netlists"
+
+
+def test_counts_per_block():
+    rows = block_counts(CASES / "top.spice", top="top")
+    # one: two devices and the kit inverter's two; two: two leaves of three and one device
+    assert rows == [("XONE", "one", 4), ("XTWO", "two", 7)]
+
+
+def test_an_unknown_top_fails():
+    with pytest.raises(CountError, match="no subcircuit"):
+        block_counts(CASES / "top.spice", top="nukphase")
+
+
+def test_a_missing_include_fails(tmp_path):
+    (tmp_path / "top.spice").write_text(".include gone.spice\n.subckt top A\n.ends top\n")
+    with pytest.raises(CountError, match="no such netlist"):
+        block_counts(tmp_path / "top.spice", top="top")
