@@ -19,8 +19,6 @@ XRF1 vfs vfm 0 rsil w=2u l=1434u mm_ok=0
 XRF2 vfm fb 0 rsil w=2u l=1434u mm_ok=0
 CFM vfm 0 2f
 
-.include circuits/vcopair.spice
-
 * the pair alone, FVCO loaded by a copy of the VCDL1 input in place of the delay lines
 XP vdd 0 vref fb ibv range 0 0 0 0 ckr ckf vcopair
 XL vdd 0 ckf vcdlin

@@ -6,13 +6,13 @@ XBIAS VDD VSS IBV IBD1 IBD2 bias
 XDIV VOS FB VSS divider
 XHPF VOS VD VREF VSS hpf
 
-* matched core: both VCOs and both delay lines
-XCORE VDD VSS VREF FB VD IBV IBD1 IBD2 RANGE RSTR RSTF HOLDR HOLDF CKR CKD tcore
+* Matched core. The hold inputs are for the cycle-slip guard, which is not built yet, so
+* they are tied inactive.
+XCORE VDD VSS VREF FB VD IBV IBD1 IBD2 RANGE RSTR RSTF VSS VSS CKR CKD tcore
 
-* phase detector, guard and sequencer
-XPD CKR CKD ARM Q E1 E0 LAG VDD VSS pd
-XGUARD E1 E0 LAG HOLDR HOLDF VDD VSS guard
-XSEQ EN CKR CKD HOLDF RSTR RSTF ARM LSEN VDD VSS seq
+* phase detector, sequencer and dead time
+XPD CKR CKD ARM Q QB VDD VSS pd
+XSEQ EN CKD Q RSTR RSTF ARM LSEN VDD VSS seq
 XDT Q LSEN HS LS VDD VSS deadtime
 
 * level shifters, supervisor and drivers
