@@ -1,28 +1,28 @@
-* dead time, pulse filter and break-before-make
+* dead time, break-before-make of the high- and low-side commands
 .subckt deadtime Q LSEN HS LS VDD VSS
 
-* Q must hold for about 1 ns before either command follows it, so decode glitches and runt pulses are dropped.
-XD1 QD1 Q VDD VSS sg13g2_dlygate4sd3_1
-XD2 QD2 QD1 VDD VSS sg13g2_dlygate4sd3_1
-XD3 QD QD2 VDD VSS sg13g2_dlygate4sd3_1
-XC1 QNAND Q QD VDD VSS sg13g2_nand2_1
-XC2 QOAI Q QD QF VDD VSS sg13g2_o21ai_1
-XC3 QF QNAND QOAI VDD VSS sg13g2_nand2_1
-XQB QFB QF VDD VSS sg13g2_inv_1
-XLB LSENB LSEN VDD VSS sg13g2_inv_1
+* input inverters
+XMP1 QB Q VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMN1 QB Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP2 LSENB LSEN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMN2 LSENB LSEN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* each side waits for the delayed fall of the other
-XHS HS QFB LSD VDD VSS sg13g2_nor2_1
-XLS LS QF LSENB HSD VDD VSS sg13g2_nor3_1
-XHD1 HSD1 HS VDD VSS sg13g2_dlygate4sd3_1
-XHD2 HSD HSD1 VDD VSS sg13g2_dlygate4sd3_1
-XLD1 LSD1 LS VDD VSS sg13g2_dlygate4sd3_1
-XLD2 LSD LSD1 VDD VSS sg13g2_dlygate4sd3_1
+* HS = NOR(QB, LS)
+XMP3 HP QB VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMP4 HS LS HP VDD sg13_lv_pmos w=2u l=0.13u
+XMN3 HS QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMN4 HS LS VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* LS = NOR(Q, LSENB, HS)
+XMP5 LP1 Q VDD VDD sg13_lv_pmos w=3u l=0.13u
+XMP6 LP2 LSENB LP1 VDD sg13_lv_pmos w=3u l=0.13u
+XMP7 LS HS LP2 VDD sg13_lv_pmos w=3u l=0.13u
+XMN5 LS Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMN6 LS LSENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMN7 LS HS VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * wire estimate
-CW1 QD VSS 1f
-CW2 QF VSS 2f
-CW3 QFB VSS 1f
-CW4 HSD VSS 1f
-CW5 LSD VSS 1f
+CW1 QB VSS 1f
+CW2 HS VSS 2f
+CW3 LS VSS 2f
 .ends deadtime

@@ -13,29 +13,29 @@ XMN1 OK FLT VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 XMP2 FLTB OK VIN VIN sg13_hv_pmos w=1u l=0.5u
 XMN2 FLTB OK VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 
-* low-side gate sense, trips below the NMOS threshold
-XMP3 NGL NG VIN VIN sg13_hv_pmos w=0.3u l=2u
+* low-side gate sense, low once the gate nears VSS
+XMP3 NGL NG VIN VIN sg13_hv_pmos w=1u l=0.5u
 XMN3 NGL NG VSS VSS sg13_hv_nmos w=4u l=0.6u
 
 * high-side gate sense, high once the gate leaves VIN
 XMP4 PGL PG VIN VIN sg13_hv_pmos w=4u l=0.5u
-XMN4 PGL PG VSS VSS sg13_hv_nmos w=0.3u l=2u
+XMN4 PGL PG VSS VSS sg13_hv_nmos w=1u l=0.6u
 
 * high-side command, active low
-XMP5 HONB HIN VIN VIN sg13_hv_pmos w=1u l=0.5u
-XMP6 HONB OK VIN VIN sg13_hv_pmos w=1u l=0.5u
-XMP7 HONB NGL VIN VIN sg13_hv_pmos w=1u l=0.5u
-XMN5 HONB HIN NH1 VSS sg13_hv_nmos w=1.5u l=0.6u
-XMN6 NH1 OK NH2 VSS sg13_hv_nmos w=1.5u l=0.6u
-XMN7 NH2 NGL VSS VSS sg13_hv_nmos w=1.5u l=0.6u
+XMP5 HONB HIN VIN VIN sg13_hv_pmos w=8u l=0.5u
+XMP6 HONB OK VIN VIN sg13_hv_pmos w=8u l=0.5u
+XMP7 HONB NGL VIN VIN sg13_hv_pmos w=8u l=0.5u
+XMN5 HONB HIN NH1 VSS sg13_hv_nmos w=4u l=0.6u
+XMN6 NH1 OK NH2 VSS sg13_hv_nmos w=4u l=0.6u
+XMN7 NH2 NGL VSS VSS sg13_hv_nmos w=4u l=0.6u
 
 * low-side command
-XMP8 LON LINB NL1 VIN sg13_hv_pmos w=3u l=0.5u
-XMP9 NL1 FLTB NL2 VIN sg13_hv_pmos w=3u l=0.5u
-XMP10 NL2 PGL VIN VIN sg13_hv_pmos w=3u l=0.5u
-XMN8 LON LINB VSS VSS sg13_hv_nmos w=0.5u l=0.6u
-XMN9 LON FLTB VSS VSS sg13_hv_nmos w=0.5u l=0.6u
-XMN10 LON PGL VSS VSS sg13_hv_nmos w=0.5u l=0.6u
+XMP8 LON LINB NL1 VIN sg13_hv_pmos w=8u l=0.5u
+XMP9 NL1 FLTB NL2 VIN sg13_hv_pmos w=8u l=0.5u
+XMP10 NL2 PGL VIN VIN sg13_hv_pmos w=8u l=0.5u
+XMN8 LON LINB VSS VSS sg13_hv_nmos w=2u l=0.6u
+XMN9 LON FLTB VSS VSS sg13_hv_nmos w=2u l=0.6u
+XMN10 LON PGL VSS VSS sg13_hv_nmos w=2u l=0.6u
 
 * wire estimate
 CW1 FLT VSS 1f
