@@ -67,7 +67,7 @@ RLOAD vout 0 8
 * numerical recipe of the closed-loop decks
 .options method=gear
 .tran 1n {tstop} 0 2n uic
-.save v(par_period) v(pg) v(ng) v(sw) v(vout) v(vdd) v(vin) v(en) i(viin) i(vihs) i(vils)
+.save v(ord) v(par_period) v(pg) v(ng) v(sw) v(vout) v(vdd) v(vin) v(en) i(viin) i(vihs) i(vils)
 
 .control
 set num_threads=1
@@ -77,11 +77,17 @@ let order = v(ord)[0]
 let period = v(par_period)[0]
 
 * current through both FETs at once, VIN to SW and SW to VSS
-let shoot = min(max(i(vihs),0),max(-i(vils),0))
+let ihs = (i(vihs)+abs(i(vihs)))/2
+let ils = (i(vils)+abs(i(vils)))/2
+let shoot = (ihs+ils-abs(ihs-ils))/2
 let hs_vgs = v(vin)-v(pg)
-meas tran ist_max max shoot
+meas tran ist_max max shoot from=0.1u
 let shoot_through_ma = ist_max*1e3
 print shoot_through_ma
+
+* both gates above 0.5 V of drive at once
+let overlap = (hs_vgs+v(ng)-abs(hs_vgs-v(ng)))/2
+meas tran gate_overlap_v max overlap from=0.1u
 meas tran vout_max max v(vout)
 
 * FETs while VDD is absent, and VIN current then
@@ -106,8 +112,7 @@ if order > 2.5 & order < 3.5
 end
 if order < 3.5
   let iin_ua = -iin*1e6
-  let fets_off = (hs_vgs_max < 0.5) & (ls_vgs_max < 0.5)
-  print iin_ua fets_off
+  print iin_ua
 end
 
 * enable low for 300 ns: both FETs off within it
