@@ -111,7 +111,7 @@ if order > 2.5 & order < 3.5
   print off_after_loss_ns
 end
 if order < 3.5
-  let iin_ua = -iin*1e6
+  let iin_ua = iin*1e6
   print iin_ua
 end
 
