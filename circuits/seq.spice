@@ -1,53 +1,55 @@
-* sequencer, enable filter, VCO release and low-side enable
-*
-* EN  first CKD  HOLDF  RSTF  RSTR  ARM  LSEN
-* 0   -          -      1     1     0    0
-* 1   not yet    -      0     1     0    0
-* 1   seen       0      0     0     1    1 once low for about 150 ns
-* 1   seen       1      0     0     1    0, timer restarts
-.subckt seq EN CKR CKD HOLDF RSTR RSTF ARM LSEN VDD VSS
+* Sequencer: enable filter, VCO release and low-side enable
 
-* enable filter, 5 ns RC into a Schmitt trigger
+.subckt seq EN CKD Q RSTR RSTF ARM LSEN VDD VSS
+
+* enable filter, 5 ns RC into an inverting Schmitt trigger, RSTF = not(EN)
 XRE EN enrc VSS rppd w=0.5u l=38u
 XCE enrc VSS cap_cmim w=13u l=13u
-XSE enb enrc VDD VSS schmitt
-XIE enf enb VDD VSS sg13g2_inv_1
+XMSN1 sn enrc VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+XMSN2 RSTF enrc sn VSS sg13_lv_nmos w=0.5u l=0.5u
+XMSN3 sn RSTF VDD VSS sg13_lv_nmos w=0.3u l=0.13u
+XMSP1 sp enrc VDD VDD sg13_lv_pmos w=1u l=0.5u
+XMSP2 RSTF enrc sp VDD sg13_lv_pmos w=1u l=0.5u
+XMSP3 sp RSTF VSS VDD sg13_lv_pmos w=0.5u l=0.13u
 
-* feedback VCO release
-XRF RSTF enf VDD VSS sg13g2_inv_2
+* CKD seen low since the release. The node floats for at most half a period, while CKD is high.
+XMAP1 ap CKD VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMAP2 ckdlow RSTF ap VDD sg13_lv_pmos w=0.5u l=0.13u
+XMAN ckdlow RSTF VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* arm on the first feedback edge
-XBD ckdb CKD VDD VSS sg13g2_buf_1
-XARM armq ckdb VDD enf VDD VSS sg13g2_dfrbpq_1
-XRR RSTR armq VDD VSS sg13g2_inv_2
+* reference release latch, RSTR pulled low directly by the next rising CKD edge
+XMRN1 RSTR CKD rs VSS sg13_lv_nmos w=1u l=0.13u
+XMRN2 rs ckdlow VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMRC ARM RSTF VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMAP ARM RSTR VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMAN2 ARM RSTR VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMKP RSTR ARM VDD VDD sg13_lv_pmos w=0.3u l=1u        ; keeper, weaker than the set stack
+XMKN RSTR ARM VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 
-* Counter reset is released well after the arming edge, so that edge is not counted.
-XAD ARM armq VDD VSS sg13g2_dlygate4sd3_1
+* Q seen high since the release, precharged while ARM is low
+XMHP qhigh ARM VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMHN qhigh Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* Low-side enable timer. An rhigh charges the timer node for about 150 ns before the
-* Schmitt trigger flips, and a low clamp or the reset discharges it. A charged output at
-* restart holds the phase at its low clamp every cycle, so the low side stays off until
-* the reference passes the divided output.
-XRT VDD timer VSS rhigh w=0.5u l=54u
-XCT timer VSS cap_cmim w=28u l=28u
-XMC1 timer HOLDF VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMC2 timer RSTR VSS VSS sg13_lv_nmos w=1u l=0.13u
-XST lsenb timer VDD VSS schmitt
-XIL LSEN lsenb VDD VSS sg13g2_inv_1
+* low-side enable latch, set when Q falls after its first pulse
+XMLP1 ls qhigh VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMLP2 LSEN Q ls VDD sg13_lv_pmos w=1u l=0.13u
+XMLC LSEN RSTF VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMBP lsenb LSEN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMBN lsenb LSEN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMJP LSEN lsenb VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XMJN LSEN lsenb VSS VSS sg13_lv_nmos w=0.3u l=1u      ; keeper, weaker than the set stack
 
 * wire estimate
-CW1 enf VSS 2f
-CW2 ckdb VSS 2f
-CW3 armq VSS 2f
-CW4 lsenb VSS 1f
+CW1 enrc VSS 1f
+CW2 ckdlow VSS 1f
+CW3 rs VSS 1f
+CW4 qhigh VSS 1f
+CW5 ls VSS 1f
+CW6 lsenb VSS 1f
+CW7 sn VSS 1f
+CW8 sp VSS 1f
+CW9 RSTF VSS 2f
+CW10 RSTR VSS 2f
+CW11 ARM VSS 2f
+CW12 LSEN VSS 2f
 .ends seq
-
-* inverting Schmitt trigger
-.subckt schmitt Y A VDD VSS
-XMN1 nm A VSS VSS sg13_lv_nmos w=0.5u l=0.5u
-XMN2 Y A nm VSS sg13_lv_nmos w=0.5u l=0.5u
-XMN3 nm Y VDD VSS sg13_lv_nmos w=0.3u l=0.13u
-XMP1 pm A VDD VDD sg13_lv_pmos w=1u l=0.5u
-XMP2 Y A pm VDD sg13_lv_pmos w=1u l=0.5u
-XMP3 pm Y VSS VDD sg13_lv_pmos w=0.5u l=0.13u
-.ends schmitt
