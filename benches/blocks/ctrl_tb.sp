@@ -116,7 +116,7 @@ if toggle > 0.5
   meas tran arm_low find v(arm) at=tl
   meas tran lsen_low find v(lsen) at=tl
   meas tran q_low max v(q) from=toff to=ton
-  let reset_ok = (rstr_low > vh) & (rstf_low > vh) & (arm_low < vh) & (lsen_low < vh) & (q_low < vh)
+  let reset_ok = (rstr_low gt vh) & (rstf_low gt vh) & (arm_low lt vh) & (lsen_low lt vh) & (q_low lt vh)
   echo "reset_ok = $&reset_ok"
   meas tran trel2 when v(rstf)=$&vh fall=1 td=ton
   meas tran tck2 when v(ckd)=$&vh rise=1 td=trel2
