@@ -1,2 +1,3 @@
 * Numerical recipe of every closed-loop deck
-.param tmax=2n
+.options method=gear
+.param tmax=1n

@@ -1,12 +1,14 @@
 """Initial state of the closed-loop benches, taken from the last time point of a long converter run.
 
-Run as `python3 -m nukphase.snapshot OUT.spice RANGE0.raw RANGE1.raw`, each raw file an ASCII ngspice raw file
-of a run in that range. The output holds one .ic line per node of the converter and the board, choosing the
+Run as `python3 -m nukphase.snapshot OUT.spice RANGE0.raw RANGE1.raw`, each an ngspice raw file of a run in
+that range. The output holds one .ic line per node of the converter and the board, choosing the
 value by the bench's fsel, and the inductor current and output capacitor voltage as the parameters il_start
 and vout_start."""
 
 import sys
 from pathlib import Path
+
+import numpy as np
 
 from .measure import MeasureError
 
@@ -16,35 +18,50 @@ KEPT = ("xdut.", "xboard.", "vout", "sw")
 
 
 def read_last_point(path):
-    """Names and values of every vector of an ASCII raw file at its last time point."""
+    """Names and values of every vector of a real ngspice raw file, ASCII or binary, at its last time point."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such raw file")
-    lines = path.read_text(errors="replace").splitlines()
+    data = path.read_bytes()
+    binary = data.find(b"\nBinary:\n")
+    header = data[:binary] if binary >= 0 else data
+    lines = header.decode(errors="replace").splitlines()
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
         start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
     except (StopIteration, ValueError):
-        raise MeasureError(f"{path}: not an ASCII raw file") from None
+        raise MeasureError(f"{path}: not an ngspice raw file") from None
     names = []
     for line in lines[start:start + count]:
         words = line.split()
         if len(words) < 3:
             raise MeasureError(f"{path}: garbled variable line: {line.strip()}")
         names.append(words[1].lower())
-    numbers = []
-    for line in lines[values_at:]:
-        words = line.split()
-        if not words:
-            continue
+    if len(names) != count:
+        raise MeasureError(f"{path}: {len(names)} variables where the header names {count}")
+    if binary >= 0:
+        body = data[binary + len(b"\nBinary:\n"):]
+        if len(body) < 8 * count or len(body) % (8 * count):
+            raise MeasureError(f"{path}: {len(body)} bytes do not make whole points of {count} vectors")
+        numbers = np.frombuffer(body[-8 * count:], dtype="<f8").tolist()
+    else:
         try:
-            numbers.append(float(words[-1]))
+            values_at = lines.index("Values:") + 1
         except ValueError:
-            raise MeasureError(f"{path}: not a number: {line.strip()}") from None
-    if len(numbers) < count or len(numbers) % count:
-        raise MeasureError(f"{path}: {len(numbers)} values do not make whole points of {count} vectors")
-    return dict(zip(names, numbers[-count:]))
+            raise MeasureError(f"{path}: no values") from None
+        numbers = []
+        for line in lines[values_at:]:
+            words = line.split()
+            if not words:
+                continue
+            try:
+                numbers.append(float(words[-1]))
+            except ValueError:
+                raise MeasureError(f"{path}: not a number: {line.strip()}") from None
+        if len(numbers) < count or len(numbers) % count:
+            raise MeasureError(f"{path}: {len(numbers)} values do not make whole points of {count} vectors")
+        numbers = numbers[-count:]
+    return dict(zip(names, numbers))
 
 
 def initial_state(ranges):

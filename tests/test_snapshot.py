@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from nukphase.measure import MeasureError
@@ -65,3 +66,19 @@ def test_a_run_without_the_board_state_fails(tmp_path):
     del point["i(l.xboard.lmain)"]
     with pytest.raises(MeasureError, match="no board state"):
         initial_state([point, point])
+
+
+def test_a_binary_file_gives_the_same_point(tmp_path):
+    points = [[1e-6, 0.0, 1.1, 0.6, 0.1, 0.3, 1.1], [2e-6, 1.2, 1.19, 0.6, 0.15, 0.4, 1.18]]
+    text = raw(tmp_path / "a.raw", points).read_text()
+    header = text[:text.index("Values:")]
+    (tmp_path / "b.raw").write_bytes(header.encode() + b"Binary:\n" + np.array(points, "<f8").tobytes())
+    assert read_last_point(tmp_path / "b.raw") == read_last_point(tmp_path / "a.raw")
+
+
+def test_a_cut_off_binary_file_fails(tmp_path):
+    text = raw(tmp_path / "a.raw", [[1e-6, 0.1, 1.2, 0.6, 0.15, 0.0, 1.19]]).read_text()
+    header = text[:text.index("Values:")]
+    (tmp_path / "b.raw").write_bytes(header.encode() + b"Binary:\n" + np.zeros(10, "<f8").tobytes())
+    with pytest.raises(MeasureError, match="whole points"):
+        read_last_point(tmp_path / "b.raw")

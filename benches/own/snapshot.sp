@@ -16,7 +16,7 @@ RLOAD vout 0 8
 
 .control
 set num_threads=1
-set filetype=ascii
+set filetype=binary
 run
 write snapshot.raw
 rusage all
