@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test unit signoff pending cpu count snapshot run clean fv en-early vref-drop en-toggle precharged supply-order
+.PHONY: all build test unit signoff pending cpu count snapshot run clean fv vco-hold blocks en-early vref-drop en-toggle precharged supply-order
 
 all: test
 
@@ -47,6 +47,16 @@ fv: build
 	    $(OWN) vco_fv --corner $$corner --at vctl=$$level --at fsel=0 -j 1 || exit 1; done; done
 	for corner in tt slow_cold; do for range in 0 1; do \
 	    $(OWN) vcdl_tau --corner $$corner --at fsel=$$range -j 1 || exit 1; done; done
+
+vco-hold: build
+	for corner in tt slow_cold fast_cold; do \
+	    $(OWN) vco_hold --corner $$corner --at fsel=0,1 -j 1 || exit 1; done
+
+# the phase detector, the controller without the power path, and the power path alone
+blocks: build
+	$(OWN) pd --corner slow_cold,fast_cold --at fsel=0,1 -j 1
+	$(OWN) ctrl --corner tt,slow_cold --at fsel=0,1 -j 1
+	$(OWN) power --corner tt,slow_hot,slow_cold,fast_cold --at fsel=0,1 -j 1
 
 en-early vref-drop en-toggle precharged: build
 	$(OWN) $(subst -,_,$@) --corner tt --at fsel=0 -j 1

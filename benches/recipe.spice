@@ -1,3 +1,3 @@
 * Numerical recipe of every closed-loop deck
 .options method=gear
-.param tmax=1n
+.param tmax=2n

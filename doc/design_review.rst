@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading and hand calculation. Each row below is a
 case that broke the plan, what we changed, and the run that shows the change works. A second reading of
-the plan against the specification added rows 12 and 13. Runs named ``signoff run`` are part of CI; the
+the plan against the specification added rows 12 and 13, and a review of the first cut added rows 14 to 23. Runs named ``signoff run`` are part of CI; the
 ``make`` targets are own runs whose results are kept in the design notes.
 
 .. list-table::
@@ -105,6 +105,69 @@ the plan against the specification added rows 12 and 13. Runs named ``signoff ru
      - After each release the low-side FET stays off until eight reference cycles in a row have passed
        without the low clamp, which the phase reaches only while FB is above VREF.
      - ``make precharged`` starts with the output at 1.2 V and VREF at zero.
+   * - 14
+     - The closed loop collapses ("timestep too small", step near 1e-21 s) soon after the release at the
+       default tolerances, and at ``reltol=1e-4`` it costs about 460 CPU-s per simulated microsecond.
+     - high
+     - Everything that changes state every period is hand-written: the phase detector is a set-reset
+       latch, and the sequencer and dead time hold no kit cell. One recipe line is shared by the
+       closed-loop decks (``benches/recipe.spice``), chosen by measurement (design notes, Numerical
+       recipe).
+     - ``steady``, ``load_step`` and ``startup`` print their points, rejected points and CPU per
+       simulated microsecond, and fail when the run stops early.
+   * - 15
+     - The guard's hold lines, decoded from two counter bits, carry runt pulses at every edge pair.
+     - high
+     - No decoded holds. A held ring stalls at its fourth stage, which is latched low, so every node
+       rests at a rail. Until the guard is built the holds are tied inactive in the top level.
+     - ``make vco-hold``: hold asserted mid-period, every ring node within 50 mV of a rail while
+       stalled, no runt after the release, at tt, slow_cold and fast_cold in both ranges.
+   * - 16
+     - The VCO pair mismatches six times its allotment.
+     - high
+     - Open. The contributors are to be measured one device group at a time, then sized or swapped.
+     - ``vco_pair`` row ``output_offset``, listed in the pending file.
+   * - 17
+     - VCDL2's gain nearly doubles at slow_cold.
+     - high
+     - Open. The pair is to be degenerated and fed from a reference that does not follow rsil.
+     - ``make fv``; the pending file lists the spread.
+   * - 18
+     - With the plant's Q taken from the load alone, the 20 MHz gains give 44 degrees nominal and 21
+       degrees at the low corner.
+     - high
+     - The delay-line currents stay near their 10 MHz values in the 20 MHz range, and RANGE may change
+       only while EN is low.
+     - ``loop_phase_margin`` at fsel 1, which waits for the model; ``steady`` at fsel 1.
+   * - 19
+     - A VCDL2 bias set by rsil squares the rsil spread of K_VCDL2 times tau.
+     - high
+     - Open, with row 17.
+     - ``load_step_undershoot`` at every corner, and the model's margin.
+   * - 20
+     - A guard of registers clocked by CKR and CKD acts one edge too late.
+     - high
+     - The clamp is to come from the latch state of the phase detector, which already offers Q and QB.
+       The ring hold of row 15 is what it will drive.
+     - ``guard_tb``, with the guard; the own runs ``make en-early``, ``make vref-drop`` and
+       ``make precharged``.
+   * - 21
+     - The CI budget did not hold: a 20 MHz start-up alone took most of an hour.
+     - high
+     - At most 360 MOS, per-cycle logic hand-written, one measured recipe, and the steady benches start
+       at their working point.
+     - CI prints the CPU of every bench (``make cpu``) and its own wall time.
+   * - 22
+     - The block MOS budgets summed to 357 against a cap of 320.
+     - medium
+     - Cap of 360 for the whole converter, guard included.
+     - ``make count`` prints the count per block, and a unit test fails above 360.
+   * - 23
+     - ``vco_pair`` cost 55 s per sample because it simulated the whole core.
+     - medium
+     - The pair is its own cell (``vcopair``), which the bench simulates with its real loads: both
+       buffers, the VCDL1 input on the feedback side and its dummy on the reference side.
+     - The CPU report of CI; about 11 CPU-s per sample at tt.
 
 What has been run
 -----------------

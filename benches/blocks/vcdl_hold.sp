@@ -30,6 +30,7 @@ RHS2 hs2 hd2 1k
 XH21 holdn2 hd2 vdd 0 sg13g2_inv_1
 XH22 hold2 holdn2 vdd 0 sg13g2_inv_1
 
+.include ../../circuits/vcdl.spice
 XV1 vdd 0 in1 out1 vref vref ib1 range hold1 vcdl itail=1.5 ifix=2 ldeg=60u cside=3.6u
 XV2 vdd 0 in2 out2 vref vref ib2 range hold2 vcdl itail=1.5 ifix=1.25 ldeg=0.5u cside=10u
 CL1 out1 0 10f

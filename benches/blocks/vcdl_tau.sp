@@ -36,6 +36,7 @@ XD1 in1 ck vdd 0 sg13g2_inv_1
 XD2 in2 ck vdd 0 sg13g2_inv_1
 
 * VCDL1 (proportional) and VCDL2 (derivative)
+.include ../../circuits/vcdl.spice
 XV1 vdd1 0 in1 out1 ctrl1 vref ib1 range hold vcdl itail=1.5 ifix=2 ldeg=60u cside=3.6u
 XV2 vdd2 0 in2 out2 ctrl2 vref ib2 range hold vcdl itail=1.5 ifix=1.25 ldeg=0.5u cside=10u
 

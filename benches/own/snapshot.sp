@@ -1,14 +1,16 @@
-* nukphase run from power-up to its working point at 150 mA, for the initial state of the closed-loop benches
+* nukphase run from its release to its working point at 150 mA, for the initial state of the closed-loop benches
 
 .include ../../circuits/nukphase.spice
 .include ../board.spice
 .include ../harness.spice
 .include ../recipe.spice
 
+* The reference is at 0.6 V and the output at 1.2 V before EN rises, so the loop starts near its working
+* point and the run ends settled.
 .param vdd=1.2 vin=3.3 fsel=0
-.param tref=1.5u tramp=10u tstop=30u
+.param tstop=25u
 
-XBOARD sw vout 0 board
+XBOARD sw vout 0 board il0=150m vout0=1.2
 RLOAD vout 0 8
 
 * Only the last few nanoseconds are kept, with every node.
@@ -16,7 +18,6 @@ RLOAD vout 0 8
 
 .control
 set num_threads=1
-set filetype=binary
 run
 write snapshot.raw
 rusage all
