@@ -32,35 +32,48 @@ Large supply capacitors in the benches
    benches now feed VDD through 0.1 ohm and VIN through 20 mohm, with no bench capacitor.
 
 Closed-loop runs stop with "timestep too small"
-   This is the open failure of the first cut. Every closed-loop run (``steady``, ``startup``,
-   ``load_step`` and a copy of the design with SW loaded by 1 kohm instead of the board, all at tt)
-   stops with "timestep too small" between 0.1 and 2 us after the release, naming the node ``vdd``,
-   ``vin`` or ``xdut.pg`` or a Schottky diode of the power stage. The last events before each stop are
-   ordinary edges: a rising CKR or CKD edge clocking the phase counters, the first arming edge, or a
-   high-side turn-off. The same power path (level shifters, supervisor, drivers, power stage and
-   dead-time logic) driven from ideal sources, and the power stage alone in continuous and discontinuous
-   conduction, run through at the default tolerances. These were tried on the whole converter or on the
-   controller alone, and each still stopped: ``reltol`` of 1e-3 and 1e-4, ``abstol`` of 1e-9 and 1e-8
-   with ``vntol=1e-5``, ``rshunt`` of 1e9 and 1e10, the trapezoidal method, the KLU solver, gate
-   resistors of 3 ohm on the power FETs, a 2 ohm or 1 mohm VDD feed with and without 100 pF, the VCO
-   hold with its bottom switch left closed, and the Schmitt triggers of the sequencer replaced by
-   inverters. The cause is not found yet, so no closed-loop figure exists and every closed-loop row
-   stays open. Diagnostic copies of the design (not kept in the repository), each run once at tt from
-   power-up with EN at 2 us, narrow it down. The controller with the power path replaced by gate loads
-   still stops (at 2.24 us), and so does the controller without the VIN side at all (2.33 us). The
-   matched core alone, with its resets and holds driven from sources (hold pulses of 30 ns at 2.5 and
-   2.8 us), runs through 3.5 us, the logic alone driven by ideal clocks runs through 3.5 us, and the
-   whole controller with HOLDR and HOLDF disconnected from the core runs through 3.5 us. The stop
-   therefore needs the guard's holds acting on the core inside the loop. Filtering the hold decode so
-   that a hold asserts only after a delay cell did not help (stop at 2.39 us). Either VCO hold alone is
-   enough for the stop (HOLDR only: 2.29 us, HOLDF only: 2.39 us), and so is the pair of VCO holds with
-   the delay lines never held (2.43 us). The core alone held for 13 ns right after every one of its own
-   CKR edges, from an RC one-shot, runs through 3.5 us, and Schmitt triggers between the core and the
-   logic on CKR and CKD do not help (stop at 2.40 us). So neither the timing of the hold nor a clock
-   parked at mid-rail is enough to explain the stop. The next step is to drive the holds from the guard
-   while the counters are replaced by ideal edge counters, to find which part of the loop the stop
-   needs. The longest run, ``signoff sim signoff/nukphase.toml steady --corner tt --at fsel=0`` with
-   ``reltol=1e-4``, lasted 3 us after the release and took 48678 time points, 14597 of them rejected.
+   Every closed-loop run of the first cut stopped within a few microseconds of the release with the step
+   collapsed to about 1e-21 s, at default tolerances, or crawled at about 1070 points per period and
+   460 CPU-s per simulated microsecond with ``reltol=1e-4``. The first measured cause was kit sequential
+   cells that change state every period: one kit flip-flop toggling at 10 MHz collapses in a fifth to a
+   half of short runs, a hand-written one of the same sizes in none. The phase detector is now a
+   hand-written edge-triggered latch (26 MOS), and the sequencer (25 MOS) and the dead time (14 MOS) hold
+   no kit cell, so the converter fell from 594 to 279 MOS. On their own benches these run at default
+   tolerances: the controller without the power path ran 10 us past the release at tt in both ranges
+   (``make blocks``, ``ctrl``), and the power path alone with gear integration 20 us at seven of eight
+   corner and range runs (``power``).
+
+Trapezoidal integration on the power path
+   With the default trapezoidal method the power path collapsed at its first or second switching edge in
+   every variant tried (maximum steps of 2, 1, 0.5 and 0.2 ns, other driver sizes, one clamp array
+   removed, a 1 uF or 1 nF VIN bypass). Just before each stop the low-impedance nodes (``vin`` behind
+   20 mohm, the level-shifter latch) alternated in sign from step to step, the ringing that the
+   trapezoidal rule leaves on stiff nodes. ``method=gear`` runs the same netlist through, so every
+   closed-loop deck uses gear.
+
+Serial edges in the power path
+   A histogram of the time points of the first power path showed each switching transition using about
+   130 points over 8 ns, spread over some 20 serial edges (level shifter, supervisor gate, four driver
+   stages, gate senses, then the other side). Two driver stages of taper 12 instead of four of taper 4,
+   level shifters without output buffers and faster gate senses brought it to about 117 points over
+   4.5 ns (235 points per period for the whole path at tt, ``power``).
+
+Latch nodes below the charge tolerance
+   With a 1 ns maximum step the hand-written latches sometimes changed state inside one accepted step
+   with no input (RSTR fell at the EN release, Q set on a falling CKR edge). A node of a few femtofarads
+   holds less charge than ngspice's default ``chgtol`` of 1e-14 C, so the step control does not see it
+   and Newton settles the long step in the latch's other state. Wire loads of 2 fF on RSTF, RSTR, ARM and
+   LSEN cured the sequencer case on the controller bench. The closed loop showed the same weakness
+   (next note).
+
+A set pulse inside one step
+   At tt and 20 MHz a 1.1 ns set pulse fell inside one 1 ns step and was never seen. The pulse generator
+   now uses a 0.3/4 um PMOS, which gives at least 1.2 ns at fast_cold. A pulse must outlast the longest
+   step of the recipe.
+
+Self-timed phase detector
+   A detector whose set and reset pulses end when the latch answers (24 MOS) collapsed at 2.39 us (tt,
+   10 MHz) and 2.31 us (tt, 20 MHz) during a reset. The pulses are now set by a delay.
 
 Release with a charged output
    In that run the output started at 1.2 V with 150 mA of load. The release duty is about 0.05 of a
