@@ -10,9 +10,9 @@ XMB1 IB IB VSS VSS sg13_lv_nmos w=4u l=1u ng=2
 XMB2 ibh IB VSS VSS sg13_lv_nmos w=4u l=1u ng=2
 XMBS IB rangeb ibh VSS sg13_lv_nmos w=2u l=0.13u
 
-* Input pair with split tails. Only the difference of the two drain currents reaches
-* the line, so the delay at CTRL = VREF does not depend on the common mode, and below
-* about 0.4 V the pair simply turns off and leaves the fixed current.
+* NMOS pair with split tails. Only the difference of the two drain currents reaches
+* the line, so the delay at CTRL = VREF does not depend on the common mode. Below
+* about 0.3 V it is off and the PMOS pair below carries the gain.
 XMT1 nt1 IB VSS VSS sg13_lv_nmos w={4e-6*itail} l=1u ng={2*itail}
 XMT2 nt2 IB VSS VSS sg13_lv_nmos w={4e-6*itail} l=1u ng={2*itail}
 XMN1 pline CTRL nt1 VSS sg13_lv_nmos w=40u l=0.5u ng=8
@@ -21,11 +21,31 @@ XRD1 nt1 ntm VSS rppd w=1u l={ldeg/2}
 XRD2 ntm nt2 VSS rppd w=1u l={ldeg/2}
 XMRD ntm RANGE nt2 VSS sg13_lv_nmos w=4u l=0.13u
 
-* line sum: fixed current plus CTRL side minus VREF side
+* PMOS pair for the low common mode. Its tail XMTP is three quarters of the pline
+* diode, and the tail current comes back to pline through XMSW, or through the CTRL
+* side mirrored twice over into pref, so only the difference of the two drain
+* currents is left in the line. XMSW takes the tail once the common mode passes
+* about 0.45 V, because its gate follows the NMOS bias diode.
+* same finger width as XMPL, so the split holds
+XMTP ptail pline VDD VDD sg13_lv_pmos w=1.38u l=0.5u ng=3
+XMP1 pz CTRL ps1 VDD sg13_lv_pmos w=40u l=0.5u ng=8
+XMP2 VSS VREF ps2 VDD sg13_lv_pmos w=40u l=0.5u ng=8
+XRP1 ptail ps1 VSS rppd w=1u l={ldeg/2}
+XRP2 ptail ps2 VSS rppd w=1u l={ldeg/2}
+* wide, so the hand-over follows the NMOS turn-on closely
+XMSW pline IB ptail VDD sg13_lv_pmos w=16u l=0.5u ng=8
+* Ratio 7 to 4, not 2 to 1. The output sits about 0.4 V above the diode, and the
+* models give it about 20% more current for that even at L = 2 um.
+XMPZ pz pz VSS VSS sg13_lv_nmos w=8u l=2u ng=4
+XMPM pref pz VSS VSS sg13_lv_nmos w=14u l=2u ng=7
+
+* Line sum: fixed current plus CTRL side minus VREF side. XMPL and XMTP together
+* carry the line current that the stages copy.
 XMF pline IB VSS VSS sg13_lv_nmos w={8e-6*ifix} l=1u ng={4*ifix}
 XMQR pref pref VDD VDD sg13_lv_pmos w=4u l=1u ng=2
 XMQS pline pref VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-XMPL pline pline VDD VDD sg13_lv_pmos w=2u l=0.5u
+* with XMTP, sets the stage current (7.8 and 71 ns at tt)
+XMPL pline pline VDD VDD sg13_lv_pmos w=0.46u l=0.5u
 XMPN nline pline VDD VDD sg13_lv_pmos w=2u l=0.5u
 XMNL nline nline VSS VSS sg13_lv_nmos w=1u l=0.5u
 
@@ -86,6 +106,8 @@ CW4 o4 VSS 2f
 CW5 o5 VSS 2f
 CWT1 nt1 VSS 2f
 CWT2 nt2 VSS 2f
+CWPT ptail VSS 2f
+CWPZ pz VSS 2f
 CWPR pref VSS 2f
 CWPL pline VSS 3f
 CWNL nline VSS 2f

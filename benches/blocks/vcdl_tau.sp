@@ -1,6 +1,9 @@
 vcdl delay against control and common mode
 .param vdd=1.2 fsel=0 vin=3.3
-.param period={100n/(1+fsel)}
+* At the slow corners VCDL2 takes about a period, and the line then swallows edges
+* of a 100 ns clock, so those runs stretch the clock (stretch=2).
+.param stretch=1
+.param period={100n/(1+fsel)*stretch}
 .param step1=25m step2=10m
 .options method=gear reltol=1e-4
 
@@ -10,6 +13,7 @@ VDD1 vdd1 0 {vdd}
 VDD2 vdd2 0 {vdd}
 VRANGE range 0 {fsel*vdd}
 VHOLD hold 0 0
+VSTRETCH stretch 0 {stretch}
 
 * Bias currents as the bias block delivers them at each corner, picked by supply and
 * temperature because the corner passes no name.
@@ -47,14 +51,17 @@ CL2 out2 0 10f
 .control
 set num_threads=1
 save v(in1) v(out1) v(in2) v(out2) i(vdd1) i(vdd2) v(vdd) v(cks)
-compose cms values 0 0.6
+* 0.6 V first, the common mode that the gains are specified at
+compose cms values 0.6 0 0.2 0.4 0.7
 let s1 = 0.025
 let s2 = 0.01
 let ncm = length(cms)
-let tau1 = vector(20)
-let tau2 = vector(20)
-* 22 periods of the range in use
-let tstop = 22*100e-9/(1 + @vrange[dc]/@vddd[dc])
+let tau1 = vector(25)
+let tau2 = vector(25)
+let kp1 = vector(5)
+let kp2 = vector(5)
+* 22 periods of the clock in use
+let tstop = 22*100e-9*@vstretch[dc]/(1 + @vrange[dc]/@vddd[dc])
 let icm = 0
 while icm < ncm
   let cm = cms[icm]
@@ -103,13 +110,35 @@ while icm < ncm
   echo "k2_wide_ns_per_v_cm$&cmmv = $&k2w"
   echo "idd1_ua_cm$&cmmv = $&ia1"
   echo "idd2_ua_cm$&cmmv = $&ia2"
+  let kp1[icm] = k1
+  let kp2[icm] = k2
   let icm = icm + 1
 end
 
 * delay change from common mode 0 to 0.6 V, relative to the delay at 0.6 V
-let d1 = (tau1[0] - tau1[5])/tau1[5]*100
-let d2 = (tau2[0] - tau2[5])/tau2[5]*100
+let d1 = (tau1[5] - tau1[0])/tau1[0]*100
+let d2 = (tau2[5] - tau2[0])/tau2[0]*100
 echo "dtau1_cm_pct = $&d1"
 echo "dtau2_cm_pct = $&d2"
+
+* least gain from 0 to 0.4 V against the gain at 0.6 V
+let r1 = kp1[1]
+let r2 = kp2[1]
+if kp1[2] < r1
+  let r1 = kp1[2]
+end
+if kp1[3] < r1
+  let r1 = kp1[3]
+end
+if kp2[2] < r2
+  let r2 = kp2[2]
+end
+if kp2[3] < r2
+  let r2 = kp2[3]
+end
+let r1 = r1/kp1[0]
+let r2 = r2/kp2[0]
+echo "k1_low_cm_ratio = $&r1"
+echo "k2_low_cm_ratio = $&r2"
 .endc
 .end
