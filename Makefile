@@ -45,8 +45,10 @@ OWN := $(SIGNOFF) sim benches/own.toml
 fv: build
 	for corner in tt slow_cold; do for level in 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7; do \
 	    $(OWN) vco_fv --corner $$corner --at vctl=$$level --at fsel=0 -j 1 || exit 1; done; done
-	for corner in tt slow_cold; do for range in 0 1; do \
-	    $(OWN) vcdl_tau --corner $$corner --at fsel=$$range -j 1 || exit 1; done; done
+	# VCDL2 takes about a whole 100 ns period at the slow corners, so its clock is stretched there
+	for range in 0 1; do \
+	    $(OWN) vcdl_tau --corner tt --at fsel=$$range -j 1 || exit 1; \
+	    $(OWN) vcdl_tau --corner slow_cold --at fsel=$$range --at stretch=2 -j 1 || exit 1; done
 
 vco-hold: build
 	for corner in tt slow_cold fast_cold; do \

@@ -126,6 +126,30 @@ Input parameter clash in the f(V) bench
    The first f(V) runs named the VCO input ``vin``, which the corner also sets (the power input), so
    the input sat at 3.3 V. It is now ``vctl``.
 
+Hold stopped the edge at mid-rail
+   The first hold opened the ring supply and the common NMOS source, so the edge in flight stopped on
+   its node at mid-rail. The hold is now a latch into stage 4 that is taken only while n4 is low, and it
+   holds n4 low against its pull-up. At tt, slow_cold and fast_cold in both ranges the stalled ring
+   rests within 20 mV of a rail and the released edge has no runt (``make vco-hold``). A hold that comes
+   in the last tenth of the period lets the edge in flight finish, and the ring stops one period later.
+
+Ring supply overcharged in a stall
+   With a series PMOS blocking stage 4, the stalled ring drew no current and its supply node rose to
+   1.19 V, so the first period after the release was 0.756 of normal (tt). The ring current now keeps
+   flowing through the hold NMOS, and the period after the release is 0.999 to 1.001 of normal.
+
+VCO pair windows across the FB step
+   At 7.4 MHz (slow_cold) the first four-period window of ``vco_pair`` ended after the 20 mV FB step,
+   and the offset read -10.9 mV. The bench now measures the two FB levels in two runs from one start.
+   It simulates the ``vcopair`` cell alone with a copy of the VCDL1 input as the feedback load, at
+   about 11 CPU-s per sample instead of 55.
+
+Input resistor of the reference VCO
+   The reference VCO's input resistor, meant to match the divider's Thevenin resistance, was 8.66 kohm
+   against 9.95 kohm, and the pair read -2.9 mV without mismatch at fast_cold. It is now two divider
+   units, and the offset without mismatch is 0.06 to 0.54 mV at tt, slow_cold and fast_cold in both
+   ranges (``vco_pair --samples 0``).
+
 Rings pulling each other through the bias lines
    Both rings drifted by about 1% in the first microsecond when they shared bias lines with about
    100 pF of gate load behind a 4.6 uA diode. Per-ring filters of about 100 kohm fixed the coupling but
@@ -162,6 +186,33 @@ Swallowed pulses in VCDL2
    current with smaller capacitors.
 
 Gain spread of VCDL2
-   VCDL2 gives 801 ns/V at tt but about 1530 ns/V at slow_cold in the 10 MHz range, because its pair is
-   not degenerated and the bias current is lower there (``vcdl_tau``, own configuration). This is
-   outside the loop budget and is not fixed yet.
+   VCDL2 gives 812 ns/V at tt but 1418 ns/V at slow_cold in the 10 MHz range, because its pair is not
+   degenerated and the bias current is lower there (``make fv``). This is outside the loop budget and
+   is not fixed yet.
+
+No delay-line gain below a common mode of 0.4 V
+   The NMOS input pair of both delay lines is off below about 0.3 V, so during the first part of the
+   reference ramp the loop had only its integral term (VCDL2 gave 2.3 ns/V at a common mode of 0 against
+   801 at 0.6 V). With its crossover on the LC resonance the start-up ran away: at tt the output reached
+   1.08 V while twice VREF was 0.18 V, went on to 1.94 V and slipped. A PMOS pair now sits beside the
+   NMOS pair. Its tail current returns to the line through a switch gated by the NMOS bias once the
+   common mode passes about 0.45 V, or through the CTRL side mirrored into the VREF side, so only the
+   difference current reaches the line. From 0 to 0.4 V each gain is at least 0.77 of its 0.6 V value
+   at every corner in the 10 MHz range (0.61 for VCDL1 at 20 MHz), and the delay at balance moves by at
+   most 1.9% (``vcdl_tau``). Each line grew from 50 to 56 MOS.
+
+Mirror ratio with unequal drain voltages
+   A 2:1 NMOS return mirror whose output sits 0.4 V above its diode gave 2.8:1 at L = 1 um, and the line
+   current moved by 26% between common modes of 0 and 0.6 V. The mirror is now 7:4 at L = 2 um.
+
+VCDL2 about one period long at the slow corners
+   With a 100 ns clock VCDL2 takes 100 to 110 ns at slow_cold and slow_hot, so a negative control step
+   loses edges and ``vcdl_tau`` reads nonsense there (19519 ns/V). ``make fv`` stretches the clock to
+   200 ns at slow_cold. In the loop the period at those corners is about 133 ns, which leaves little
+   room.
+
+A 35-MOS delay line
+   A rewrite with seven stages that starve only their falling edge brought each line to 35 MOS, but
+   VCDL2 swallowed edges at slow_cold in both ranges and at slow_hot in the 20 MHz range, lost a held
+   edge at tt, and gave 548 ns/V against about 800 at tt. It was not taken, so tcore stays above its
+   budget of 130 MOS (169), while the converter as a whole is within its 360.

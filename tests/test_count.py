@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from nukphase.count import CountError, block_counts
+from nukphase.count import LIMIT, CountError, block_counts
 
 CASES = Path(__file__).parent / "cases" / "netlists"
 
@@ -22,3 +22,8 @@ def test_a_missing_include_fails(tmp_path):
     (tmp_path / "top.spice").write_text(".include gone.spice\n.subckt top A\n.ends top\n")
     with pytest.raises(CountError, match="no such netlist"):
         block_counts(tmp_path / "top.spice", top="top")
+
+
+def test_the_converter_stays_within_its_mos_budget():
+    rows = block_counts(Path(__file__).parent.parent / "circuits" / "nukphase.spice")
+    assert sum(count for _, _, count in rows) <= LIMIT

@@ -8,7 +8,7 @@
 * The reference is at 0.6 V and the output at 1.2 V before EN rises, so the loop starts near its working
 * point and the run ends settled.
 .param vdd=1.2 vin=3.3 fsel=0
-.param tstop=25u
+.param tstop=14u
 
 XBOARD sw vout 0 board il0=150m vout0=1.2
 RLOAD vout 0 8
