@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test unit signoff pending cpu count snapshot run clean fv vco-hold blocks en-early vref-drop en-toggle precharged supply-order
+.PHONY: all build test unit signoff pending cpu count run clean fv vco-hold blocks en-early vref-drop en-toggle precharged supply-order
 
 all: test
 
@@ -65,12 +65,6 @@ en-early vref-drop en-toggle precharged: build
 
 supply-order: build
 	for order in 1 2 3 4 5; do $(OWN) supply_order --corner tt --at order=$$order -j 1 || exit 1; done
-
-# initial state of the closed-loop benches, from two long runs at tt
-SNAPSHOT := build/signoff/own.sim.snapshot/spec/snapshot
-snapshot: build
-	$(OWN) snapshot --corner tt --at fsel=0,1 -j 2
-	$(PYTHON) -m nukphase.snapshot benches/initial.spice $(SNAPSHOT)/tt_fsel_0.0/snapshot.raw $(SNAPSHOT)/tt_fsel_1.0/snapshot.raw
 
 clean:
 	rm -rf build

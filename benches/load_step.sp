@@ -4,14 +4,14 @@
 .include board.spice
 .include harness.spice
 .include recipe.spice
-.include initial.spice
 
-.param vdd=1.2 vin=3.0 fsel=0 powered=1
-.param tstep=5u tstop=17u
+* Started near the working point at 50 mA, as the steady bench is. The step comes once the output
+* has had time to settle, and the run ends 11 us later.
+.param vdd=1.2 vin=3.0 fsel=0
+.param tref=0 tstep=12u tstop=23u
 .csparam tstop={tstop}
 
-* The initial state was taken at 150 mA, so the inductor starts 100 mA lower, at the 50 mA load.
-XBOARD sw vout 0 board il0={il_start - 100m} vout0={vout_start}
+XBOARD sw vout 0 board il0=50m vout0=1.2
 VLOAD vout load 0
 ILOAD load 0 pwl(0 50m {tstep} 50m {tstep+100n} 200m)
 

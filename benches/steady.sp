@@ -4,13 +4,15 @@
 .include board.spice
 .include harness.spice
 .include recipe.spice
-.include initial.spice
 
-.param vdd=1.2 vin=3.3 fsel=0 iload=150m powered=1
-.param tstop=8u
+* The reference is at 0.6 V and the output at 1.2 V before EN rises, so the run starts near the
+* working point. A saved state cannot serve here: with uic the gate charge of every MOS sits on an
+* inner node of the model that .ic cannot set (design notes, Initial state from a saved run).
+.param vdd=1.2 vin=3.3 fsel=0 iload=150m
+.param tref=0 tstop=16u
 .csparam tstop={tstop}
 
-XBOARD sw vout 0 board il0={il_start} vout0={vout_start}
+XBOARD sw vout 0 board il0={iload} vout0=1.2
 VLOAD vout load 0
 ILOAD load 0 {iload}
 

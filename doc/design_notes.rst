@@ -89,6 +89,52 @@ Operating point of the whole converter
    200 ns, EN rises after the bias has settled, and the board capacitor starts charged where the bench
    wants a steady state. This is also the start a user sees.
 
+Initial state from a saved run
+   To shorten the steady and load-step benches we saved every node of a 14 us run at the working
+   point and started the benches from it with ``.ic`` and ``uic``. The first time point failed at
+   once, because the pins (``vin``, ``vdd``, ``vref``) were left out and started at 0 V. With the pins
+   kept, the run started but the reference VCO ran at about 35 MHz for the first 100 ns, the duty sat
+   at 1 for four periods and the output went to 1.70 V (tt, 10 MHz). The PSP model keeps each gate
+   charge on an inner gate node behind the gate resistance, and ngspice cannot set inner nodes of an
+   OSDI device with ``.ic`` ("IC on non-existent node"), so every gate started discharged and pulled its
+   bias line down. The benches now start from power-up with the reference at 0.6 V and the output
+   precharged to 1.2 V before EN rises, and the saved-state tool is gone.
+
+Numerical recipe
+   The whole converter needs a recipe that runs every closed-loop deck to its end. Plain ``method=gear``
+   is cheap but stops with the step at 2.5e-21 s somewhere in most runs, typically at a clock edge while
+   the power stage carries a large current. The table gives what each recipe did at tt. The start-up
+   runs were made on the start-up deck from power-up before the saved-state work, and the 2 us runs
+   from the saved state of the previous note, which is not the working point but exercises the same
+   edges. Points are accepted points per switching period.
+
+   ===========================================  ==================================  ==========  =========
+   Options (all with ``method=gear``, tmax 2 ns)  Start-up deck, 10 MHz                Points      CPU-s/us
+   ===========================================  ==================================  ==========  =========
+   none                                         stops at 1.5 to 3.4 us              about 360   16 to 47
+   ``reltol=1e-4``                              stops at 5.13 us                                95
+   ``chgtol=1e-16``                             stops at 8.5 us                     about 600   94
+   ``maxord=1 gmin=1e-10``                      stops at 5.03 us                                172
+   ``trtol=3``                                  stops at 1.89 us (6.45 us, 20 MHz)  473         42
+   ``trtol=3 chgtol=1e-16``                     20 us without a stop                1000        70 to 130
+   ===========================================  ==================================  ==========  =========
+
+   Other changes ran no further: KLU, ``pivrel``, ``abstol``, ``itl4``, a 1 nF VIN bypass, 1 and
+   0.5 ns maximum steps and a low-side FET split into ten instances. We use ``trtol=3 chgtol=1e-16``
+   in every closed-loop deck (``benches/recipe.spice``). Two whole runs from power-up with the output
+   precharged, 14 us each, ran through at 68.7 CPU-s per simulated microsecond and 885 points per
+   period at 10 MHz, and 130 CPU-s/us and 825 points per period at 20 MHz (tt). That is just above
+   the simulation budget of the architecture at 10 MHz (65 CPU-s/us) and on it at 20 MHz (130), but the
+   16 to 24 us closed-loop runs still take 20 to 50 CPU minutes each, so CI runs for well over its
+   30-minute aim.
+
+   The stops are Newton failures, not steps that are too long. In the smallest case found, the power
+   path alone at a fixed duty of 0.45 from 0 V, the run stopped every time at 2.71 us at a hard
+   turn-on of the low side with little current. The body diode of the single 6.5 mm low-side instance
+   reaches the 2 mA ``imax`` of its junction model near -0.48 V, the clamp level of the Schottky array,
+   and ten parallel instances cured that case. Plain diodes in place of the Schottky arrays, or no
+   clamps, did not.
+
 Bias
 ----
 

@@ -4,13 +4,12 @@
 .include ../board.spice
 .include ../harness.spice
 .include ../recipe.spice
-.include ../initial.spice
 
-.param vdd=1.2 vin=3.3 fsel=0 iload=150m powered=1
-.param tdrop=4u tstop=14u
+.param vdd=1.2 vin=3.3 fsel=0 iload=150m
+.param tdrop=14u tstop=24u
 .csparam tstop={tstop}
 
-XBOARD sw vout 0 board il0={il_start} vout0={vout_start}
+XBOARD sw vout 0 board il0={iload} vout0=1.2
 VLOAD vout load 0
 ILOAD load 0 {iload}
 
