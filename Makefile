@@ -58,7 +58,7 @@ vco-hold: build
 blocks: build
 	$(OWN) pd --corner slow_cold,fast_cold --at fsel=0,1 -j 1
 	$(OWN) ctrl --corner tt,slow_cold --at fsel=0,1 -j 1
-	$(OWN) power --corner tt,slow_hot,slow_cold,fast_cold --at fsel=0,1 -j 1
+	$(OWN) power reverse --corner tt,slow_hot,slow_cold,fast_cold --at fsel=0,1 -j 1
 
 en-early vref-drop en-toggle precharged: build
 	$(OWN) $(subst -,_,$@) --corner tt --at fsel=0 -j 1

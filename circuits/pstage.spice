@@ -1,11 +1,18 @@
 * power stage
 .subckt pstage PG NG SW VIN VSS
 
-* high side, 10 um fingers
-XMP SW PG VIN VIN sg13_hv_pmos w=12000u l=0.5u ng=1200
+* The kit gives an instance a bulk and a well resistance of 0.002*ng/w, 200 ohm at 10 um
+* fingers whatever their number, and a gate resistance near 35 ohm (NMOS) or 15 ohm (PMOS).
+* In one 6.5 mm instance the junction current of a fast SW edge lifts the internal bulk 0.8 V
+* past the rail, and the solver then fails on the forward-biased source junction. Both FETs
+* are therefore drawn as units through the multiplicity m, which divides those resistances
+* by m at no extra model evaluation.
 
-* low side, 10 um fingers
-XMN SW NG VSS VSS sg13_hv_nmos w=6500u l=0.6u ng=650
+* high side, 120 units of ten 10 um fingers
+XMP SW PG VIN VIN sg13_hv_pmos w=100u l=0.5u ng=10 m=120
+
+* low side, 65 units of ten 10 um fingers
+XMN SW NG VSS VSS sg13_hv_nmos w=100u l=0.6u ng=10 m=65
 
 * Dead-time clamps. The junction model of the thick-oxide devices turns linear above
 * 2 mA, so the body diodes alone let SW swing 2 to 3 V past the rails while both FETs

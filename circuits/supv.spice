@@ -13,13 +13,17 @@ XMN1 OK FLT VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 XMP2 FLTB OK VIN VIN sg13_hv_pmos w=1u l=0.5u
 XMN2 FLTB OK VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 
-* low-side gate sense, low once the gate nears VSS
-XMP3 NGL NG VIN VIN sg13_hv_pmos w=1u l=0.5u
+* Gate senses with equal widths, which trip a little below mid-rail. PG and NG are the channel
+* gates of the unit power FETs with no hidden series resistance, and senses skewed toward the
+* rails added 0.45 ns of dead time there.
+
+* low-side gate sense
+XMP3 NGL NG VIN VIN sg13_hv_pmos w=4u l=0.5u
 XMN3 NGL NG VSS VSS sg13_hv_nmos w=4u l=0.6u
 
-* high-side gate sense, high once the gate leaves VIN
+* high-side gate sense
 XMP4 PGL PG VIN VIN sg13_hv_pmos w=4u l=0.5u
-XMN4 PGL PG VSS VSS sg13_hv_nmos w=1u l=0.6u
+XMN4 PGL PG VSS VSS sg13_hv_nmos w=4u l=0.6u
 
 * high-side command, active low
 XMP5 HONB HIN VIN VIN sg13_hv_pmos w=8u l=0.5u

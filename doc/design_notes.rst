@@ -89,6 +89,56 @@ Operating point of the whole converter
    200 ns, EN rises after the bias has settled, and the board capacitor starts charged where the bench
    wants a steady state. This is also the start a user sees.
 
+Bulk and gate resistance of the power FETs
+   The power path still collapsed (step 2.5e-21 s, trouble node ``vin``, once the source-internal node of
+   the low-side FET) where SW moved fast with little inductor current to hold it back: after a short
+   duty with reverse current, and in the large currents of a start-up overshoot. The smallest circuit
+   that fails is the power stage alone, driven by ideal gate commands through 2 ohm into the board. It
+   collapsed in 30 of 36 runs of 10 us, between 0.17 and 6.5 us, at tt, slow_hot and fast_cold, in both
+   ranges, with the shared recipe and with plain gear, over three duty sequences (0.55 for 30 periods
+   from 0 V and then random duties up to 0.3 at 150 mA, or random duties of 0 to 0.5 and of 0.05 to 0.2
+   into a 1.2 V output at no load). The whole power path collapsed in 3 of 13 runs of this kind, at
+   2.58 to 3.47 us.
+
+   The kit computes the bulk and well resistance of an instance as 0.002*ng/w, which is 200 ohm at
+   10 um fingers for any number of fingers, so the 650-finger low side had the bulk network of a single
+   finger. A 6.5 mm NMOS whose drain is slewed by 3.3 V in 0.3 ns drives its internal bulk node to
+   +0.79 V and -0.94 V and forward-biases the junction of the whole device within one step. The gate
+   resistance scales the same way, 35 ohm on the low side and 15 ohm on the high side.
+
+   The power FETs are now 65 and 120 units of ten 10 um fingers through the multiplicity ``m``, which
+   divides those resistances by ``m`` at no extra model evaluation and leaves the MOS count at 291. The
+   internal bulk then stays within 45 mV, all 36 runs of the power stage complete, and so do the three
+   runs of the whole power path that had collapsed. Ten units still collapsed in the start-up sequence
+   at every corner, and forty did not. Without the hidden gate resistance the gate pins carry the whole
+   gate charge, and the supervisor's gate senses, skewed toward the rails, then stretched the dead
+   times at tt from 0.47 and 1.36 ns to 0.92 and 1.61 ns, which cost 0.2 points of efficiency at 10 MHz
+   and 0.7 at 20 MHz. The senses now have equal widths.
+
+   The own bench ``reverse`` runs the power path into a 1.2 V output with duties of 0.05, 0.45 and 0.1
+   in turn, the low side held off for the first 2 us and a 150 mA load from 6 us. The inductor current
+   reaches -0.7 A and SW 4.1 V at tt. It ran through with the old power stage too, at tt and fast_cold,
+   so it guards the reverse-current case rather than reproducing the collapse. ``power`` now uses the
+   shared recipe. Both run to the end with the new stage at every corner (``signoff sim
+   benches/own.toml power reverse --corner tt,slow_hot,slow_cold,fast_cold --at fsel=0,1``):
+
+   =========  ======  ================  ==============  =======  =============  ==================  ================  ========
+   Corner     Range   power pts/period  power CPU-s/us  eff_pct  dead times ns  reverse pts/period  reverse CPU-s/us  il_min A
+   =========  ======  ================  ==============  =======  =============  ==================  ================  ========
+   tt         10 MHz  649               6.7             88.4     0.52 / 1.28    611                 7.1               -0.70
+   tt         20 MHz  617               13.8            83.9     0.50 / 1.28    512                 10.6              -0.59
+   slow_hot   10 MHz  633               7.4             85.8     0.98 / 1.87    568                 6.1               -0.68
+   slow_hot   20 MHz  603               13.3            80.9     0.94 / 1.86    462                 9.7               -0.59
+   slow_cold  10 MHz  707               8.2             89.1     0.70 / 1.34    653                 6.9               -0.74
+   slow_cold  20 MHz  671               15.1            85.2     0.67 / 1.34    544                 11.7              -0.62
+   fast_cold  10 MHz  669               7.4             89.8     0.25 / 0.85    648                 6.8               -0.73
+   fast_cold  20 MHz  646               14.4            85.4     0.24 / 0.86    567                 12.1              -0.62
+   =========  ======  ================  ==============  =======  =============  ==================  ================  ========
+
+   With the old stage ``power`` gave 88.2 and 83.9 % at tt and 89.4 and 85.1 % at fast_cold, with dead
+   times of 0.47 / 1.36 ns and 0.27 / 0.93 ns at 10 MHz. CPU-s is the analysis time of the
+   single-threaded run over the simulated microseconds.
+
 Bias
 ----
 

@@ -1,8 +1,9 @@
 power path from the dead-time block to the switching node, fixed duty
 .param vdd=1.2 vin=3.3 fsel=0
 .param period={100n/(1+fsel)} duty={1.32/vin}
-.param tstop=20u twin=5u tmax=2n
+.param tstop=20u twin=5u
 .include ../board.spice
+.include ../recipe.spice
 
 * run parameters, read back by the control block
 VPERIOD par_period 0 {period}
@@ -39,8 +40,6 @@ XBOARD swb vout 0 board il0=0.15 vout0=1.2
 VLOAD vout load 0
 ILOAD load 0 150m
 
-* numerical recipe of the closed-loop decks
-.options method=gear
 .tran 1n {tstop} 0 {tmax} uic
 .save v(par_period) v(par_tstop) v(par_twin) v(q) v(hs) v(ls) v(pg) v(ng) v(sw) v(vout) v(vin) v(vdd) v(vinsrc) v(vddsrc) i(vvin) i(vvdd) i(vload) i(visw)
 
