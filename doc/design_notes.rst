@@ -312,3 +312,21 @@ A 35-MOS delay line
    VCDL2 swallowed edges at slow_cold in both ranges and at slow_hot in the 20 MHz range, lost a held
    edge at tt, and gave 548 ns/V against about 800 at tt. It was not taken, so tcore stays above its
    budget of 130 MOS (169), while the converter as a whole is within its 360.
+
+Loop
+----
+
+Output rings near the compensator zeros
+   The first closed-loop run that reached its end (``steady`` at tt, 10 MHz, 16 us, with the power FETs
+   still drawn as single instances) shows the output ringing at about 167 kHz. After the release the
+   output fell to 0.97 V and then swung to 1.329, 1.147, 1.218 and 1.193 V at 4.2, 7.2, 10.2 and
+   13.2 us, so each swing is 0.35 to 0.41 of the one before, a damping ratio near 0.3. No 2 us window
+   of the last 14 us is quiet within 1 mV, and the steady figures are not taken. Over the last 2 us the
+   mean output was 1.1988 V, the efficiency 85.6% and the controller current 0.18 mA.
+
+   An averaged model with the block gains measured on their own benches (K_VCO 0.909 MHz/V, VCDL1
+   28.2 ns/V and 7.9 ns, VCDL2 812 ns/V and 71 ns, an HPF of 40 ns, 0.45 ohm of series loss) gives a
+   crossover at 145 kHz with 82 degrees of margin, so it predicts no ringing. Its compensator zeros sit
+   at 187 kHz with a damping of 0.18, close to what the transistors show, as if the proportional path
+   in the loop were weaker or the integral path stronger than on the block benches. We have not found
+   the difference yet. The phase-domain model, with gains taken in the loop, is the place to find it.
