@@ -5,8 +5,8 @@
 .include harness.spice
 .include recipe.spice
 
-* Started near the working point at 50 mA, as the steady bench is. The step comes once the output
-* has had time to settle, and the run ends 11 us later.
+* Started near the working point at 50 mA, as the steady bench is. The step comes 11 us after the
+* release and the run ends 11 us after the step.
 .param vdd=1.2 vin=3.0 fsel=0
 .param tref=0 tstep=12u tstop=23u
 .csparam tstop={tstop}

@@ -135,6 +135,31 @@ Numerical recipe
    and ten parallel instances cured that case. Plain diodes in place of the Schottky arrays, or no
    clamps, did not. The next note has the cause.
 
+   With the power FETs drawn as units (next note) the power path alone runs through with plain gear,
+   but the whole converter still does not. Plain gear stopped at 5.42 us (10 MHz) and 1.30 us (20 MHz)
+   in ``startup`` and at 10.43 and 1.75 us in ``steady``, now at the diodes inside the Schottky arrays,
+   and ``trtol=3`` stopped at 1.35 and 2.74 us in ``startup`` (all tt). Without the Schottky arrays,
+   plain gear takes about 250 points per period on the power path alone at every corner, but the
+   whole converter stopped at node ``vin`` at 3.23 us (``steady``, 10 MHz) and 5.97 us (``startup``,
+   20 MHz), and in ``reverse`` SW swung to 4.7 V and -1.11 V on the linearised body diodes. So the
+   clamps stay, and so does the recipe.
+
+   Cost of the closed-loop benches with this recipe and the power FETs as units, one run per core with
+   up to six runs on the machine at once (``signoff sim signoff/nukphase.toml BENCH --corner CORNER``):
+
+   ==========  =========  =====  ======  ==========================  ==========  ========
+   Bench       Corner     Range  Length  Result                      Points      CPU-s/us
+   ==========  =========  =====  ======  ==========================  ==========  ========
+   steady      tt         10     16 us   reaches its end             1014        59.6
+   steady      slow_cold  10     16 us   reaches its end             1158        56.0
+   steady      fast_cold  10     16 us   stopped by the 25 min limit
+   startup     tt         10     24 us   reaches its end, rows met   1035        62.9
+   load_step   tt         10     23 us   reaches its end             1022        67.0
+   ==========  =========  =====  ======  ==========================  ==========  ========
+
+   A 24 us steady run at tt reached a 26-minute limit with six runs sharing the machine, so the steady
+   bench stays at 16 us.
+
 Bulk and gate resistance of the power FETs
    The power path still collapsed (step 2.5e-21 s, trouble node ``vin``, once the source-internal node of
    the low-side FET) where SW moved fast with little inductor current to hold it back: after a short
@@ -330,3 +355,14 @@ Output rings near the compensator zeros
    at 187 kHz with a damping of 0.18, close to what the transistors show, as if the proportional path
    in the loop were weaker or the integral path stronger than on the block benches. We have not found
    the difference yet. The phase-domain model, with gains taken in the loop, is the place to find it.
+
+   The same ring is there with the power FETs drawn as units: at tt the output read 1.2176, 1.1924 and
+   1.1995 V at 10.2, 13.2 and 15.2 us, and at slow_cold, where the loop is slower (7.4 MHz), it swung
+   less and read 1.1904 to 1.2043 V from 9 to 16 us.
+
+First duty after the release
+   At tt in the 10 MHz range the first duty after the release is 0.45 of a cycle (``startup``), where
+   the release sequence was meant to give about 0.1. The output overshoots the start of the reference
+   ramp to 0.68 V at 3 us and falls back to 0.22 V before it tracks the ramp. The run still settles in
+   13.5 us and the phase stays between 0.089 and 0.450 cycles, but the cause of the long first pulse is
+   not found yet.

@@ -110,9 +110,9 @@ the plan against the specification added rows 12 and 13, and a review of the fir
        default tolerances, and at ``reltol=1e-4`` it costs about 460 CPU-s per simulated microsecond.
      - high
      - Everything that changes state every period is hand-written: the phase detector is a set-reset
-       latch, and the sequencer and dead time hold no kit cell. One recipe line is shared by the
-       closed-loop decks (``benches/recipe.spice``), chosen by measurement (design notes, Numerical
-       recipe).
+       latch, and the sequencer and dead time hold no kit cell. The power FETs are drawn as units so
+       that their bulk and gate resistances scale. One recipe line is shared by the closed-loop decks
+       (``benches/recipe.spice``), chosen by measurement (design notes, Numerical recipe).
      - ``steady``, ``load_step`` and ``startup`` print their points, rejected points and CPU per
        simulated microsecond, and fail when the run stops early.
    * - 15
@@ -155,7 +155,7 @@ the plan against the specification added rows 12 and 13, and a review of the fir
      - The CI budget did not hold: a 20 MHz start-up alone took most of an hour.
      - high
      - At most 360 MOS, per-cycle logic hand-written, one measured recipe, and the steady benches start
-       at their working point.
+       from power-up near their working point (reference at 0.6 V and output precharged before EN).
      - CI prints the CPU of every bench (``make cpu``) and its own wall time.
    * - 22
      - The block MOS budgets summed to 357 against a cap of 320.
@@ -172,15 +172,18 @@ the plan against the specification added rows 12 and 13, and a review of the fir
 What has been run
 -----------------
 
-The closed-loop benches (``steady``, ``load_step``, ``startup``) run in CI but stop with "timestep
-too small" early in each run, so the tests named for rows 1, 2, 6, 8, 10 and 13 give no figure yet.
-The own runs ``make en-early``, ``make vref-drop``, ``make en-toggle``, ``make precharged`` and
-``make supply-order`` exist as decks and make targets and have not been run, for the same reason.
-``vco_pair`` (rows 3 and 4) runs in CI on the schematic: its offset without mismatch is -0.30 mV at tt,
-and its 3-sigma offset misses the row. ``make fv`` has been run in parts: the final delay lines at tt
-in both ranges (row 12: the delay changes by 2.9% for VCDL1 and 5.0% for VCDL2 between a common mode
-of 0 and 0.6 V), an earlier version of the same stage at slow_cold and fast_cold (2.5% to 8.7%), and
-the VCOs at tt. The one closed-loop run that lasted longest (``steady`` at
-tt, 3 us after the release) shows the problem of row 13 in another form: the release duty of about
-0.05 with the low side already enabled pulls the charged output down to 0.75 V before the integrator
-catches up, which the design notes record.
+The closed-loop benches run in CI with the recipe of row 14 at about 60 CPU-s per simulated
+microsecond at 10 MHz. At tt in the 10 MHz range ``startup`` runs to its end and meets its three rows
+(settling 13.5 us, phase 0.089 to 0.450 cycles), and ``steady`` and ``load_step`` run to their ends but
+the output rings at about 167 kHz, so neither bench sees the quiet output that its figures need (rows 2
+and 6). ``steady`` also ran to its end at slow_cold. The 20 MHz runs take about 130 CPU-s per
+microsecond and reach their limits. The test of row 1 reads a first duty of 0.45 of a cycle at tt,
+well above the 0.1 of the fix, and the output overshoots the start of the ramp to 0.68 V. The own runs
+``make en-early``, ``make vref-drop``, ``make en-toggle``, ``make precharged`` and ``make supply-order``
+exist as decks and make targets and have not been run. ``vco_pair`` (rows 3 and 4) runs in CI on the
+schematic: its offset without mismatch is -0.30 mV at tt, and its 3-sigma offset misses the row.
+``vcdl_tau`` has been run on the final delay lines at every corner (row 12: from a common mode of 0 to
+0.4 V each gain stays at least 0.77 of its value at 0.6 V in the 10 MHz range, 0.61 for VCDL1 at
+20 MHz, and the delay at balance moves by at most 1.9%), and ``vco_fv`` at tt and slow_cold. The power
+path alone (``power`` and ``reverse`` of the own configuration) runs to its end at every corner in both
+ranges.

@@ -25,19 +25,29 @@ nukphase is a synchronous buck converter for IHP SG13G2 whose compensator works 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) at the typical corner (tt, VDD 1.2 V, VIN 3.3 V, 27 C) unless a corner is named. The closed loop does not yet run through a whole bench: every closed-loop transient stops with "timestep too small" in ngspice within a few microseconds of the release, so no row of the converter as a whole is met yet. The design notes hold the record of that failure and the pending list holds every open row.
+Every figure below comes from the schematic (no block is drawn yet) at the typical corner (tt, VDD 1.2 V, VIN 3.3 V, 27 C) unless a corner is named. The closed loop now runs through its benches at tt in the 10 MHz range, at about 60 CPU-s per simulated microsecond. It starts up within the specification there, but it rings at about 167 kHz with a damping ratio near 0.3, so the steady and load-step benches never see a quiet output and give no figure. The other corners and the 20 MHz range are open, and the pending list holds every open row. The design notes hold the record of each failure.
 
 | Figure | Value | Run |
 |---|---|---|
+| Start-up settling from the start of the reference ramp | 13.5 us (row: at most 20 us) | `signoff sim signoff/nukphase.toml startup --corner tt --at fsel=0` |
+| Phase difference during start-up | 0.089 to 0.450 cycles (rows: 0 to 1) | same |
+| Mean output over the last 2 us at 150 mA, still ringing | 1.1982 V, 1.8 mV below twice the reference (row: within 12 mV; the bench gives no figure because the output is not quiet) | `signoff sim signoff/nukphase.toml steady --corner tt --at fsel=0` |
+| Efficiency and controller current over the same 2 us | 86.0%, 0.18 mA | same |
+| Switching ripple within one period | 2.6 mV peak to peak (9.7 mV over 2 us with the ring) | same |
+| Undershoot for the 50 to 200 mA step, read from the waveform | about 59 mV at VIN 3.0 V (row: at most 80 mV; the bench gives no figure because the output rings before the step) | `signoff sim signoff/nukphase.toml load_step --corner tt` |
+| Power path alone at a fixed duty, 150 mA | efficiency 88.4% without the controller, dead times 0.52 and 1.28 ns | `signoff sim benches/own.toml power --corner tt --at fsel=0` |
 | Bias output current, each of three | 4.59 uA (3.48 at slow_hot, 5.95 at fast_cold) | `signoff sim signoff/nukphase.toml bias_start`, all four corners |
 | Bias start-up after the 10 us supply ramp | 0 us at all four corners (row: at most 2 us) | same |
 | VCO frequency at 0.6 V, 10 MHz range | 10.03 MHz | `signoff sim signoff/nukphase.toml vco_pair --corner tt --samples 0 --at fsel=0` |
 | VCO gain and f/K_VCO, 10 MHz range | 0.904 MHz/V, 11.1 V | same |
 | Pair offset without mismatch | -0.30 mV (check: within 2 mV) | same |
 | Output offset from 25 mismatch samples | sigma about 30 mV in both ranges (row: 24 mV at 3 sigma, unmet) | `signoff sim signoff/nukphase.toml vco_pair` |
-| VCDL1 delay and gain | 7.8 ns, 27.9 ns/V | `signoff sim benches/own.toml vcdl_tau --corner tt --at fsel=0` |
-| VCDL2 delay and gain | 70.8 ns, 801 ns/V | same |
-| Controller current, first 3 us after the release | 0.18 mA (row: at most 0.6 mA, not measured by the row) | `signoff sim signoff/nukphase.toml steady --corner tt --at fsel=0`, stopped at 5 us |
+| VCDL1 delay and gain | 7.9 ns, 28.2 ns/V | `signoff sim benches/own.toml vcdl_tau --corner tt --at fsel=0` |
+| VCDL2 delay and gain | 71.4 ns, 812 ns/V | same |
+
+![Start-up at tt in the 10 MHz range](doc/startup_tt.png)
+
+Start-up on the 10 us reference ramp at tt in the 10 MHz range with a 50 mA load (`make run`, which runs `signoff sim signoff/nukphase.toml startup --corner tt --at fsel=0`). The first duty after the release is 0.45 of a cycle, so the output overshoots the ramp to 0.68 V before the loop pulls it back.
 
 ## Setting up and running
 
@@ -48,7 +58,7 @@ make run      # the converter starting up at the typical corner: prints its figu
 make test     # what CI runs: unit tests, then signoff run on each configuration, the pending list and the CPU time of each bench
 ```
 
-`.ci/run` installs what is missing and then calls `make test`. A whole CI run took 47 minutes on 8 cores, most of it in the 200 mismatch runs of `vco_pair` and in closed-loop runs that reach their 12-minute limit. Until the closed-loop failure in the design notes is mended, `make run` stops inside the start-up transient and writes no plot.
+`.ci/run` installs what is missing and then calls `make test`. Most of a CI run is spent in the 20 closed-loop runs, several of which reach their limit of 26 or 30 minutes. With every one of them at its limit, CI would take about 76 minutes on 8 cores, inside the 90 minutes that the architecture allows but far above its 30-minute aim. `make run` takes about 25 minutes on one core.
 
 ## Layout of the repository
 
