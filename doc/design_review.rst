@@ -172,12 +172,14 @@ the plan against the specification added rows 12 and 13, and a review of the fir
 What has been run
 -----------------
 
-The closed-loop benches run in CI with the recipe of row 14 at about 60 CPU-s per simulated
-microsecond at 10 MHz. At tt in the 10 MHz range ``startup`` runs to its end and meets its three rows
-(settling 13.5 us, phase 0.089 to 0.450 cycles), and ``steady`` and ``load_step`` run to their ends but
-the output rings at about 167 kHz, so neither bench sees the quiet output that its figures need (rows 2
-and 6). ``steady`` also ran to its end at slow_cold. The 20 MHz runs take about 130 CPU-s per
-microsecond and reach their limits. The test of row 1 reads a first duty of 0.45 of a cycle at tt,
+The closed-loop benches run in CI with the recipe of row 14 at 55 to 67 CPU-s per simulated
+microsecond at 10 MHz. In the last CI run (77 minutes on 8 cores) ``startup`` met its three rows at
+slow_hot and slow_cold in the 10 MHz range (settling 17.2 and 13.9 us), and ``steady`` and ``load_step``
+ran to their ends at slow_hot and slow_cold, ``steady`` at tt too, but the output rings at about
+167 kHz, so neither bench sees the quiet output that its figures need (rows 2 and 6). At tt
+``startup`` and ``load_step`` reached their 30-minute limits in CI with eight runs sharing the machine,
+and in own runs ``startup`` met its rows there (settling 13.5 us, phase 0.089 to 0.450 cycles). Every
+fast_cold run and every 20 MHz run (about 130 CPU-s per microsecond) reached its limit. The test of row 1 reads a first duty of 0.45 of a cycle at tt,
 well above the 0.1 of the fix, and the output overshoots the start of the ramp to 0.68 V. The own runs
 ``make en-early``, ``make vref-drop``, ``make en-toggle``, ``make precharged`` and ``make supply-order``
 exist as decks and make targets and have not been run. ``vco_pair`` (rows 3 and 4) runs in CI on the

@@ -25,7 +25,7 @@ nukphase is a synchronous buck converter for IHP SG13G2 whose compensator works 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) at the typical corner (tt, VDD 1.2 V, VIN 3.3 V, 27 C) unless a corner is named. The closed loop now runs through its benches at tt in the 10 MHz range, at about 60 CPU-s per simulated microsecond. It starts up within the specification there, but it rings at about 167 kHz with a damping ratio near 0.3, so the steady and load-step benches never see a quiet output and give no figure. The other corners and the 20 MHz range are open, and the pending list holds every open row. The design notes hold the record of each failure.
+Every figure below comes from the schematic (no block is drawn yet) at the typical corner (tt, VDD 1.2 V, VIN 3.3 V, 27 C) unless a corner is named. The closed loop now runs through its benches in the 10 MHz range at tt, slow_hot and slow_cold, at 55 to 67 CPU-s per simulated microsecond. It starts up within the specification there (in CI at slow_hot and slow_cold, and at tt in an own run, because the tt run reached its 30-minute limit in CI), but it rings at about 167 kHz with a damping ratio near 0.3, so the steady and load-step benches never see a quiet output and give no figure. fast_cold and the 20 MHz range reach their run limits, and the pending list holds every open row. The design notes hold the record of each failure.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -58,7 +58,7 @@ make run      # the converter starting up at the typical corner: prints its figu
 make test     # what CI runs: unit tests, then signoff run on each configuration, the pending list and the CPU time of each bench
 ```
 
-`.ci/run` installs what is missing and then calls `make test`. Most of a CI run is spent in the 20 closed-loop runs, several of which reach their limit of 26 or 30 minutes. With every one of them at its limit, CI would take about 76 minutes on 8 cores, inside the 90 minutes that the architecture allows but far above its 30-minute aim. `make run` takes about 25 minutes on one core.
+`.ci/run` installs what is missing and then calls `make test`. A whole CI run took 77 minutes on 8 cores (4647 s), most of it in the 20 closed-loop runs, 8 of which reached their limit of 26 or 30 minutes. That is inside the 90 minutes that the architecture allows but far above its 30-minute aim. `make run` takes about 25 minutes on one core.
 
 ## Layout of the repository
 
