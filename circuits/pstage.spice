@@ -15,8 +15,8 @@ XMP SW PG VIN VIN sg13_hv_pmos w=100u l=0.5u ng=10 m=120
 XMN SW NG VSS VSS sg13_hv_nmos w=100u l=0.6u ng=10 m=65
 
 * Dead-time clamps. The junction model of the thick-oxide devices turns linear above
-* 2 mA, so the body diodes alone let SW swing 2 to 3 V past the rails while both FETs
-* are off. A Schottky array on each side carries the inductor current instead, at about
+* 2 mA, so the body diodes alone let SW swing more than 1 V past the rails while both
+* FETs are off (4.7 V and -1.1 V in the reverse bench at tt). A Schottky array on each side carries the inductor current instead, at about
 * 0.5 V, with 2000 units of 1360 ohm each.
 XSL VSS SW VSS schottky_nbl1 l=1u w=0.3u Nx=50 Ny=40
 XSH SW VIN VSS schottky_nbl1 l=1u w=0.3u Nx=50 Ny=40
