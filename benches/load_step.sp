@@ -8,7 +8,7 @@
 * Started near the working point at 50 mA, as the steady bench is. The step comes 11 us after the
 * release and the run ends 11 us after the step.
 .param vdd=1.2 vin=3.0 fsel=0
-.param tref=0 tstep=12u tstop=23u
+.param tstep=12u tstop=23u
 .csparam tstop={tstop}
 
 XBOARD sw vout 0 board il0=50m vout0=1.2

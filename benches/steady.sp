@@ -9,7 +9,7 @@
 * working point. A saved state cannot serve here: with uic the gate charge of every MOS sits on an
 * inner node of the model that .ic cannot set (design notes, Initial state from a saved run).
 .param vdd=1.2 vin=3.3 fsel=0 iload=150m
-.param tref=0 tstop=16u
+.param tstop=16u
 .csparam tstop={tstop}
 
 XBOARD sw vout 0 board il0={iload} vout0=1.2

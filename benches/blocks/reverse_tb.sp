@@ -9,13 +9,7 @@ power path into a charged output, duty changing every period, reverse inductor c
 VPERIOD par_period 0 {period}
 VTSTOP par_tstop 0 {tstop}
 
-* supplies through their source impedance
-VVIN vinsrc 0 pwl(0 0 50n {vin})
-RVIN vinsrc vin 20m
-VVDD vddsrc 0 pwl(0 0 50n {vdd})
-RVDD vddsrc vdd 0.1
-VEN ensrc 0 pwl(0 0 60n 0 61n {vdd})
-REN ensrc en 100
+.include power_path.spice
 
 * Low side held off until tdcm, so the first periods run discontinuous on the clamp.
 VLSEN lsensrc 0 pwl(0 0 {tdcm} 0 {tdcm+1n} {vdd})
@@ -27,18 +21,6 @@ VQ0 qsrc qa {vdd}
 VQ1 qa qb pulse(0 {-vdd} 62n 0.3n 0.3n {0.05*period-0.3n} {3*period})
 VQ2 qb qc pulse(0 {-vdd} {62n+period} 0.3n 0.3n {0.45*period-0.3n} {3*period})
 VQ3 qc 0 pulse(0 {-vdd} {62n+2*period} 0.3n 0.3n {0.1*period-0.3n} {3*period})
-RQ qsrc qin 1k
-XQP q qin vdd vdd sg13_lv_pmos w=1u l=0.13u
-XQN q qin 0 0 sg13_lv_nmos w=0.5u l=0.13u
-
-* power path
-XDT q lsen hs ls vdd 0 deadtime
-XLSH hs hin hinb vdd vin 0 lshift
-XLSL ls lin linb vdd vin 0 lshift
-XSUPV hin linb en vdd pg ng honb lon vin 0 supv
-XDRVH honb pg vin 0 gdrv
-XDRVL lon ng vin 0 gdrv
-XPWR pg ng sw vin 0 pstage
 
 * Output precharged to 1.2 V with no current. A mean duty near 0.2 pulls the inductor current
 * negative until the 150 mA load steps in at tload.
