@@ -32,5 +32,6 @@ let ibv_ua = ifin*1e6
 let itot_ua = -itot*1e6
 echo "ibv_ua = $&ibv_ua"
 echo "itot_ua = $&itot_ua"
+rusage all
 .endc
 .end

@@ -70,6 +70,6 @@ echo "offset_mv = $&offset_mv"
 echo "f_mhz = $&f_mhz"
 echo "kvco_mhz_per_v = $&kvco_mhz_per_v"
 echo "f_over_k_v = $&f_over_k_v"
-rusage totcputime
+rusage all
 .endc
 .end

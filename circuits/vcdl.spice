@@ -1,4 +1,4 @@
-* vcdl parameters itail ifix ldeg cside: VCDL1 itail=1.5 ifix=2 ldeg=60u cside=3.6u, VCDL2 itail=1.5 ifix=1.25 ldeg=0.5u cside=10u
+* vcdl parameters itail ifix ldeg cside: VCDL1 itail=1.5 ifix=2 ldeg=20u cside=6.5u (RANGE tied low), VCDL2 itail=1.5 ifix=1.25 ldeg=0.5u cside=10u
 
 * Junction areas are left to the kit MOS subcircuits. Mirrors use 2 um fingers
 * because the models give a current per width that grows with the finger width.

@@ -85,12 +85,16 @@ def crossings(time, value, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def pair_phases(reference, feedback):
+def pair_phases(reference, feedback, release=None):
     """Phase in cycles of each feedback edge after its reference edge, paired by count from the first reference edge.
 
     The k-th feedback edge at or after the first reference edge belongs to the k-th reference edge, and its
-    phase is measured in the period that starts there. A slip shows as a phase below 0 or above 1."""
+    phase is measured in the period that starts there. A slip shows as a phase below 0 or above 1. With a
+    release time, reference edges before it are not counted: a held ring can move its output once while
+    its supply comes up, and that is not an edge of the running ring."""
     reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
+    if release is not None:
+        reference = reference[reference > release]
     if len(reference) < 2:
         raise MeasureError("fewer than two reference edges")
     feedback = feedback[feedback >= reference[0]]
@@ -160,4 +164,19 @@ def quiet_start(time, value, window, drift):
         if value[inside].max() - value[inside].min() < drift:
             return float(time[first])
     raise MeasureError(f"never within {drift:g} over {window:g} s")
+
+
+def quiet_at_end(time, value, window, drift):
+    """Checks that the waveform moves less than drift over the last window of the run, and returns how much it moves.
+
+    The waveform is normally a series of cycle averages. A run that ends while the output still moves cannot
+    show that it stays settled, so it raises."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if len(time) < 2 or time[-1] - time[0] < window:
+        raise MeasureError(f"the waveform is shorter than the {window:g} s window")
+    tail = value[time >= time[-1] - window]
+    moved = float(tail.max() - tail.min())
+    if moved >= drift:
+        raise MeasureError(f"still moving at the end: {moved:.3g} over the last {window:g} s, against {drift:g}")
+    return moved
 

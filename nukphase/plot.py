@@ -26,7 +26,7 @@ def find(source, name):
 
 
 def startup(source, out, title="Start-up on the reference ramp"):
-    table = read_table(find(source, "startup.dat"), ["vout", "vref", "ckr", "ckd"])
+    table = read_table(find(source, "startup.dat"), ["vout", "vref", "ckr", "ckd", "rstr"])
     time = table["time"] * 1e6
     phases, edges, _ = phase_figures(table)
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(7, 5), dpi=100)

@@ -6,8 +6,8 @@ import os
 import sys
 from pathlib import Path
 
-from .measure import (MeasureError, crossings, cycle_averages, mean_over, pair_phases, peak_to_peak, quiet_start,
-                      reached_end, read_rusage, read_table, settle_time)
+from .measure import (MeasureError, crossings, cycle_averages, mean_over, pair_phases, peak_to_peak, quiet_at_end,
+                      quiet_start, reached_end, read_rusage, read_table, settle_time)
 
 # settling rule of the steady and load-step benches
 QUIET_WINDOW = 2e-6
@@ -61,9 +61,20 @@ def run_cost(folder, table, edges):
     }
 
 
+def release_time(table):
+    """First fall of the reference ring's reset RSTR: the release of the loop."""
+    rstr = table["rstr"]
+    if rstr.max() - rstr.min() < 0.5:
+        raise MeasureError(f"rstr does not switch (swing {rstr.max() - rstr.min():.3g} V)")
+    falls = crossings(table["time"], rstr, (rstr.max() + rstr.min()) / 2, rising=False)
+    if len(falls) < 1:
+        raise MeasureError("rstr never falls: the loop is never released")
+    return falls[0]
+
+
 def phase_figures(table):
-    """VCO phase of every period, paired by count from the first reference edge, and its extremes."""
-    phase, edges = pair_phases(clock_edges(table, "ckr"), clock_edges(table, "ckd"))
+    """VCO phase of every period, paired by count from the first reference edge after the release, and its extremes."""
+    phase, edges = pair_phases(clock_edges(table, "ckr"), clock_edges(table, "ckd"), release_time(table))
     figures = {
         "phase_min_cycles": float(phase.min()),
         "phase_max_cycles": float(phase.max()),
@@ -113,6 +124,8 @@ def load_step(folder):
     settled = mean_over(time, vout, step - 1e-6, step)
     after = time >= step
     final = averages[ends >= ends[-1] - 1e-6].mean()
+    # the final value is only known if the output has stopped moving by the end of the run
+    quiet_at_end(ends[ends > step], averages[ends > step], QUIET_WINDOW, QUIET_DRIFT)
     return {
         "undershoot_mv": (settled - vout[after].min()) * 1e3,
         "settle_us": settle_time(ends, averages, final, RECOVERY_BAND, step) * 1e6,
@@ -123,7 +136,7 @@ def load_step(folder):
 
 
 def startup(folder):
-    table = closed_loop(folder, "startup", ["vout", "vref", "ckr", "ckd"])
+    table = closed_loop(folder, "startup", ["vout", "vref", "ckr", "ckd", "rstr"])
     time, vout, vref = table["time"], table["vout"], table["vref"]
     top = vref.max()
     low, high = crossings(time, vref, 0.1 * top), crossings(time, vref, 0.9 * top)
@@ -131,6 +144,9 @@ def startup(folder):
         raise MeasureError("the reference does not make one clean ramp")
     ramp = low[0] - (high[0] - low[0]) / 8
     final = mean_over(time, vout, time[-1] - 1e-6, time[-1])
+    # the output must have stopped moving by the end, or the final value and the settling time are not known
+    ends, averages = cycle_averages(time, vout, clock_edges(table, "ckr"))
+    quiet_at_end(ends, averages, QUIET_WINDOW, QUIET_DRIFT)
     return {
         "settle_us": settle_time(time, vout, final, STARTUP_BAND * final, ramp) * 1e6,
         **phase_figures(table)[2],
@@ -141,7 +157,7 @@ def startup(folder):
 
 def phases(folder):
     """Phase extremes and output peak of an own run that disturbs the loop (EN, VREF or a charged output)."""
-    table = closed_loop(folder, "phases", ["vout", "ckr", "ckd"])
+    table = closed_loop(folder, "phases", ["vout", "ckr", "ckd", "rstr"])
     return {
         **phase_figures(table)[2],
         "vout_max_v": float(table["vout"].max()),

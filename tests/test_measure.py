@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from nukphase import post
-from nukphase.measure import (MeasureError, crossings, cycle_averages, mean_over, pair_phases, peak_to_peak,
+from nukphase.measure import (MeasureError, crossings, cycle_averages, mean_over, pair_phases, peak_to_peak, quiet_at_end,
                               quiet_start, read_table, settle_time)
 
 CASES = Path(__file__).parent / "cases" / "waves"
@@ -78,6 +78,17 @@ def test_an_extra_feedback_edge_shows_as_a_negative_phase():
     assert phases.min() == pytest.approx(-0.5)
 
 
+def test_a_reference_edge_before_the_release_is_not_counted():
+    # a held ring whose output rises once while its supply comes up, 0.4 periods before the release
+    reference = np.concatenate(([-0.6 * PERIOD], np.arange(1, 20) * PERIOD))
+    feedback = np.arange(0, 20) * PERIOD + 0.25 * PERIOD
+    phases, edges = pair_phases(reference, feedback, release=-0.2 * PERIOD)
+    assert np.allclose(phases, 0.25)
+    assert edges[0] == pytest.approx(PERIOD)
+    unreleased, _ = pair_phases(reference, feedback)
+    assert unreleased[0] == pytest.approx(0.85 / 1.6)
+
+
 def test_pairing_needs_edges():
     with pytest.raises(MeasureError):
         pair_phases([0.0], [1e-9])
@@ -86,6 +97,21 @@ def test_pairing_needs_edges():
 
 
 # averages, ripple and settling
+
+def test_quiet_at_end_gives_the_movement_of_the_last_window():
+    time = np.arange(0, 10e-6, 0.1e-6)
+    value = 1.2 + 0.5e-3 * (time > 9e-6)
+    assert quiet_at_end(time, value, 2e-6, 1e-3) == pytest.approx(0.5e-3)
+    with pytest.raises(MeasureError, match="still moving"):
+        quiet_at_end(time, value, 2e-6, 0.4e-3)
+    # a step just before the window is not seen
+    assert quiet_at_end(time, 1.2 + 0.1 * (time > 7.5e-6), 2e-6, 1e-3) == 0.0
+
+
+def test_quiet_at_end_needs_a_whole_window():
+    with pytest.raises(MeasureError, match="shorter"):
+        quiet_at_end([0.0, 1e-6], [1.2, 1.2], 2e-6, 1e-3)
+
 
 def test_mean_of_a_sine_over_whole_periods():
     time = np.linspace(0, 1e-6, 10001)
@@ -242,20 +268,33 @@ def test_load_step_picks_the_lowest_point(tmp_path, dip_first):
     assert 1.0 < figures["settle_us"] < 8.0
 
 
+def test_load_step_still_moving_at_the_end_fails(tmp_path):
+    columns = load_step_wave(True)
+    # a slow tail that is still 2 mV from its end over the last 2 us
+    columns["vout"] = columns["vout"] - 0.002 * ((columns["time"] - 18e-6) / 2e-6).clip(0, 1)
+    closed_loop(tmp_path, "load_step", columns)
+    with pytest.raises(MeasureError, match="still moving at the end"):
+        post.load_step(tmp_path)
+
+
 def startup_wave(phases):
-    """Reference edges every 100 ns from 0.5 us and one delayed edge per period at the given phases."""
+    """Reference edges every 100 ns from 0.5 us and one delayed edge per period at the given phases.
+
+    The reference ring is released at 0.45 us, and its output rises once before that, at 0.2 us, as a
+    held ring's output does while its supply comes up."""
     time = np.arange(0, 30e-6, 0.2e-9)
     vref = 0.6 * ((time - 1e-6) / 10e-6).clip(0, 1)
     vout = 2 * vref
-    reference = 0.5e-6 + np.arange(len(phases) + 1) * PERIOD
-    feedback = reference[:-1] + np.asarray(phases) * PERIOD
+    reference = 0.5e-6 + np.arange(290) * PERIOD
+    feedback = reference[:len(phases)] + np.asarray(phases) * PERIOD
     ckr = np.zeros_like(time)
     ckd = np.zeros_like(time)
-    for edge in reference:
+    for edge in [0.2e-6, *reference]:
         ckr += 1.2 * ((time >= edge) & (time < edge + 20e-9))
     for edge in feedback:
         ckd += 1.2 * ((time >= edge) & (time < edge + 20e-9))
-    return {"time": time, "vout": vout, "vref": vref, "ckr": ckr, "ckd": ckd}
+    rstr = 1.2 * (time < 0.45e-6)
+    return {"time": time, "vout": vout, "vref": vref, "ckr": ckr, "ckd": ckd, "rstr": rstr}
 
 
 @pytest.mark.parametrize("phases", [[0.1, -0.05, 0.3, 0.95, 0.5], [0.5, 0.95, 0.3, -0.05, 0.1]])
@@ -265,6 +304,22 @@ def test_startup_phase_extremes_in_either_order(tmp_path, phases):
     assert figures["phase_min_cycles"] == pytest.approx(-0.05, abs=0.01)
     assert figures["phase_max_cycles"] == pytest.approx(0.95, abs=0.01)
     assert figures["first_duty_cycles"] == pytest.approx(phases[0], abs=0.01)
+
+
+def test_startup_without_a_release_fails(tmp_path):
+    columns = startup_wave([0.1, 0.2])
+    columns["rstr"] = np.full_like(columns["time"], 1.2)
+    closed_loop(tmp_path, "startup", columns)
+    with pytest.raises(MeasureError, match="rstr does not switch"):
+        post.startup(tmp_path)
+
+
+def test_startup_still_moving_at_the_end_fails(tmp_path):
+    columns = startup_wave([0.1, 0.2])
+    columns["vout"] = columns["vout"] + 0.005 * (columns["time"] > 28.5e-6)
+    closed_loop(tmp_path, "startup", columns)
+    with pytest.raises(MeasureError, match="still moving at the end"):
+        post.startup(tmp_path)
 
 
 def test_startup_settling_from_the_ramp(tmp_path):
@@ -283,7 +338,7 @@ def test_post_exits_non_zero_on_a_missing_file(tmp_path, capsys):
 def test_phases_of_a_disturbed_loop_in_either_order(tmp_path, phases):
     columns = startup_wave(phases)
     columns["vout"] = np.linspace(1.2, 1.25, len(columns["time"]))
-    closed_loop(tmp_path, "phases", {name: columns[name] for name in ("time", "vout", "ckr", "ckd")})
+    closed_loop(tmp_path, "phases", {name: columns[name] for name in ("time", "vout", "ckr", "ckd", "rstr")})
     figures = post.phases(tmp_path)
     assert figures["phase_max_cycles"] == pytest.approx(1.2, abs=0.01)
     assert figures["phase_min_cycles"] == pytest.approx(0.1, abs=0.01)

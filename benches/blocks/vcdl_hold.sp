@@ -31,7 +31,7 @@ XH21 holdn2 hd2 vdd 0 sg13g2_inv_1
 XH22 hold2 holdn2 vdd 0 sg13g2_inv_1
 
 .include ../../circuits/vcdl.spice
-XV1 vdd 0 in1 out1 vref vref ib1 range hold1 vcdl itail=1.5 ifix=2 ldeg=60u cside=3.6u
+XV1 vdd 0 in1 out1 vref vref ib1 0 hold1 vcdl itail=1.5 ifix=2 ldeg=20u cside=6.5u
 XV2 vdd 0 in2 out2 vref vref ib2 range hold2 vcdl itail=1.5 ifix=1.25 ldeg=0.5u cside=10u
 CL1 out1 0 10f
 CL2 out2 0 10f

@@ -5,6 +5,8 @@ vcdl delay against control and common mode
 .param stretch=1
 .param period={100n/(1+fsel)*stretch}
 .param step1=25m step2=10m
+* side of the VCDL1 stage capacitors and its degeneration, as in tcore
+.param cside1=6.5u ldeg1=20u
 .options method=gear reltol=1e-4
 
 * supplies, one for each line so that each current can be read
@@ -41,7 +43,8 @@ XD2 in2 ck vdd 0 sg13g2_inv_1
 
 * VCDL1 (proportional) and VCDL2 (derivative)
 .include ../../circuits/vcdl.spice
-XV1 vdd1 0 in1 out1 ctrl1 vref ib1 range hold vcdl itail=1.5 ifix=2 ldeg=60u cside=3.6u
+* VCDL1 with RANGE tied low, as in tcore
+XV1 vdd1 0 in1 out1 ctrl1 vref ib1 0 hold vcdl itail=1.5 ifix=2 ldeg={ldeg1} cside={cside1}
 XV2 vdd2 0 in2 out2 ctrl2 vref ib2 range hold vcdl itail=1.5 ifix=1.25 ldeg=0.5u cside=10u
 
 * next stage input

@@ -13,7 +13,7 @@ XBOARD sw vout 0 board
 RLOAD vout 0 24
 
 .tran 2n {tstop} 0 {tmax} uic
-.save v(vout) v(vrefsrc) v(xdut.ckr) v(xdut.ckd) v(vin) v(sw) v(xdut.pg) v(xdut.ng)
+.save v(vout) v(vrefsrc) v(xdut.ckr) v(xdut.ckd) v(xdut.rstr) v(vin) v(sw) v(xdut.pg) v(xdut.ng)
 
 .control
 set num_threads=1
@@ -24,9 +24,10 @@ let stop = 0*time + tstop
 let vref = v(vrefsrc)
 let ckr = v(xdut.ckr)
 let ckd = v(xdut.ckd)
+let rstr = v(xdut.rstr)
 let pg = v(xdut.pg)
 let ng = v(xdut.ng)
-wrdata startup.dat stop vin sw pg ng vout vref ckr ckd
+wrdata startup.dat stop vin sw pg ng vout vref ckr ckd rstr
 rusage all
 .endc
 .end

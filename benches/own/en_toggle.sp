@@ -14,7 +14,7 @@ VLOAD vout load 0
 ILOAD load 0 {iload}
 
 .tran 2n {tstop} 0 {tmax} uic
-.save v(vout) v(xdut.ckr) v(xdut.ckd) v(vin) v(sw) v(xdut.pg) v(xdut.ng)
+.save v(vout) v(xdut.ckr) v(xdut.ckd) v(xdut.rstr) v(vin) v(sw) v(xdut.pg) v(xdut.ng)
 
 .control
 set num_threads=1
@@ -24,9 +24,10 @@ run
 let stop = 0*time + tstop
 let ckr = v(xdut.ckr)
 let ckd = v(xdut.ckd)
+let rstr = v(xdut.rstr)
 let pg = v(xdut.pg)
 let ng = v(xdut.ng)
-wrdata phases.dat stop vin sw pg ng vout ckr ckd
+wrdata phases.dat stop vin sw pg ng vout ckr ckd rstr
 rusage all
 .endc
 .end

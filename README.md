@@ -1,6 +1,6 @@
 # nukphase
 
-nukphase is a synchronous buck converter for IHP SG13G2 whose compensator works in time instead of voltage. It regulates a 1.2 V rail at up to 200 mA from 3.0 to 3.6 V, switching at 10 MHz or 20 MHz (pin RANGE), with its controller on a 1.2 V always-on rail. There is no error amplifier, ramp or PWM comparator. Two matched current-starved ring VCOs integrate the output error as phase: the reference VCO runs from VREF and the feedback VCO from half the output. Two voltage-controlled delay lines on the feedback edge add the proportional and derivative terms, and an edge-counting phase detector turns the phase difference into duty. Every block is a hand-written SPICE netlist on the PDK's devices and standard cells.
+nukphase is a synchronous buck converter for IHP SG13G2 whose compensator works in time instead of voltage. It regulates a 1.2 V rail at up to 200 mA from 3.0 to 3.6 V, switching at 10 MHz or 20 MHz (pin RANGE), with its controller on a 1.2 V always-on rail. There is no error amplifier, ramp or PWM comparator. Two matched current-starved ring VCOs integrate the output error as phase: the reference VCO runs from VREF and the feedback VCO from half the output. Two voltage-controlled delay lines on the feedback edge add the proportional and derivative terms, and an edge-triggered SR latch, set by each reference edge and reset by each delayed feedback edge, turns the phase difference into duty. Every block is a hand-written SPICE netlist on the PDK's devices and standard cells.
 
 ```
  VREF ──────────────┬─────────────► RVCO ─ buf ─ CKR ────────────────────────┐
