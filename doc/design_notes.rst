@@ -320,7 +320,9 @@ No delay-line gain below a common mode of 0.4 V
    common mode passes about 0.45 V, or through the CTRL side mirrored into the VREF side, so only the
    difference current reaches the line. From 0 to 0.4 V each gain is at least 0.77 of its 0.6 V value
    at every corner in the 10 MHz range (0.61 for VCDL1 at 20 MHz), and the delay at balance moves by at
-   most 1.9% (``vcdl_tau``). Each line grew from 50 to 56 MOS.
+   most 1.9% (``vcdl_tau``). Each line grew from 50 to 56 MOS. With the lighter degeneration of VCDL1
+   (Loop, Output rings near the compensator zeros) its gain from 0 to 0.4 V is 1.00 to 1.56 of its
+   0.6 V value at tt, slow_cold and fast_cold, and its delay at balance moves by at most 2.6%.
 
 Mirror ratio with unequal drain voltages
    A 2:1 NMOS return mirror whose output sits 0.4 V above its diode gave 2.8:1 at L = 1 um, and the line
@@ -343,26 +345,51 @@ Loop
 
 Output rings near the compensator zeros
    The first closed-loop run that reached its end (``steady`` at tt, 10 MHz, 16 us, with the power FETs
-   still drawn as single instances) shows the output ringing at about 167 kHz. After the release the
+   still drawn as single instances) showed the output ringing at about 167 kHz. After the release the
    output fell to 0.97 V and then swung to 1.329, 1.147, 1.218 and 1.193 V at 4.2, 7.2, 10.2 and
-   13.2 us, so each swing is 0.35 to 0.41 of the one before, a damping ratio near 0.3. No 2 us window
-   of the last 14 us is quiet within 1 mV, and the steady figures are not taken. Over the last 2 us the
-   mean output was 1.1988 V, the efficiency 85.6% and the controller current 0.18 mA.
+   13.2 us, a damping ratio near 0.3, and no 2 us window was quiet within 1 mV. The ring stayed with the
+   power FETs drawn as units.
 
-   An averaged model with the block gains measured on their own benches (K_VCO 0.909 MHz/V, VCDL1
-   28.2 ns/V and 7.9 ns, VCDL2 812 ns/V and 71 ns, an HPF of 40 ns, 0.45 ohm of series loss) gives a
-   crossover at 145 kHz with 82 degrees of margin, so it predicts no ringing. Its compensator zeros sit
-   at 187 kHz with a damping of 0.18, close to what the transistors show, as if the proportional path
-   in the loop were weaker or the integral path stronger than on the block benches. We have not found
-   the difference yet. The phase-domain model, with gains taken in the loop, is the place to find it.
+   The averaged model (``python3 -m nukphase.loopmodel``, the compensator and plant of the architecture's
+   Loop budget) with the block gains of that cut (K_VCO 0.909 MHz/V, VCDL1 28.2 ns/V and 7.9 ns, VCDL2
+   812 ns/V and 71 ns, HPF 40 ns, 0.45 ohm of series loss) predicts the ring. Its loop gain crosses 1
+   three times, at 145, 242 and 365 kHz, and the 82 degrees of margin at the first crossover hide a
+   closed-loop pole pair at 171 kHz with a damping of 0.34. The compensator zeros, s^2 K_D + s K_P + K_I,
+   sit at 187 kHz with a damping of 0.21, next to the LC resonance, and the closed loop follows them. A
+   first hand version of the model took the divider twice and saw no ring.
 
-   The same ring is there with the power FETs drawn as units: at tt the output read 1.2176, 1.1924 and
-   1.1995 V at 10.2, 13.2 and 15.2 us, and at slow_cold, where the loop is slower (7.4 MHz), it swung
-   less and read 1.1904 to 1.2043 V from 9 to 16 us.
+   The damping of those zeros is K_P / (2 sqrt(K_I K_D)), so VCDL1 now has 6.5 um stage capacitors
+   (3.6 before) and 20 um of degeneration (60 before): 115 ns/V and 21.7 ns at tt (``vcdl_tau``, 95 at
+   fast_cold and 205 at slow_cold). It keeps its 10 MHz bias in the 20 MHz range (RANGE tied low in
+   tcore), because the integral gain doubles there and the proportional gain has to follow. The model
+   then gives a crossover at 450 kHz with 61 degrees, a closed-loop pair at 389 kHz with a damping of
+   0.66 and a real pole at 127 kHz, and the 150 mA load step within 1 mV of its end after 1.9 us
+   (``python3 -m nukphase.loopmodel k_vcdl1=115 tau1=21.7``). Lowering K_VCO would damp the zeros too,
+   but it slows the recovery from a load step.
+
+   On the transistors at tt in the 10 MHz range (``signoff sim signoff/nukphase.toml steady``,
+   ``load_step`` and ``startup`` with ``--corner tt --at fsel=0``): after the release the output dips to
+   0.99 V, overshoots to 1.249 V at 3.2 us and is quiet within 1 mV from 6.7 us, at 1.2004 V. The load
+   step undershoots by 55.0 mV and is back within 12 mV after 2.3 us, with a quiet output from 7.8 us
+   before the step. Start-up settles in 10.4 us from the start of the ramp (13.5 before).
+
+Slow tail at slow_cold
+   At slow_cold the same ``steady`` run creeps up with a time constant of about 2.1 us and is quiet only
+   from 12.3 us (1.1966 V at 15.6 us). The delay lines gain more there (``vcdl_tau`` at slow_cold:
+   VCDL1 205 ns/V and 32 ns, VCDL2 1418 ns/V and 104 ns) while the VCO gains less, so the integral zero
+   K_I / K_P falls. The model with those gains and a 7.5 MHz switching frequency (``python3 -m
+   nukphase.loopmodel f_sw=7.5 k_vco=0.68 k_vcdl1=205 tau1=32 k_vcdl2=1418 tau2=104 tau_hpf=60``, the
+   VCO gain and the HPF time constant estimated, not measured) shows a real closed-loop pole at 76 kHz,
+   a 2.1 us time constant, and only 42 degrees of margin at a 740 kHz crossover. Both come from the
+   gain spread of the delay lines (Delay lines, Gain spread of VCDL2), which the corner work has to
+   close.
 
 First duty after the release
-   At tt in the 10 MHz range the first duty after the release is 0.45 of a cycle (``startup``), where
-   the release sequence was meant to give about 0.1. The output overshoots the start of the reference
-   ramp to 0.68 V at 3 us and falls back to 0.22 V before it tracks the ramp. The run still settles in
-   13.5 us and the phase stays between 0.089 and 0.450 cycles, but the cause of the long first pulse is
-   not found yet.
+   The start-up post read a first duty of 0.45 of a cycle at tt, where the release sequence was meant to
+   give about 0.1. The long first pulse was not there: the reference ring, still held, lets its output
+   rise once when the other ring is released (CKR rose at 1025 ns while RSTR stayed high until 1159 ns),
+   and the post paired the phases from that edge. The posts now pair from the first CKR edge after RSTR
+   falls. The first duty is then 0.21 of a cycle at tt (``startup``): the first CKR edge comes 145 ns
+   after the release, a slow first period while the ring supply charges. Released at 0.21 with the
+   reference near zero, the output still rises to 0.64 V (period average) at 3.2 us before the integral
+   path pulls it back to the ramp.

@@ -25,16 +25,19 @@ nukphase is a synchronous buck converter for IHP SG13G2 whose compensator works 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) at the typical corner (tt, VDD 1.2 V, VIN 3.3 V, 27 C) unless a corner is named. The closed loop now runs through its benches in the 10 MHz range at tt, slow_hot and slow_cold, at 55 to 67 CPU-s per simulated microsecond. It starts up within the specification there (in CI at slow_hot and slow_cold, and at tt in an own run, because the tt run reached its 30-minute limit in CI), but it rings at about 167 kHz with a damping ratio near 0.3, so the steady and load-step benches never see a quiet output and give no figure. fast_cold and the 20 MHz range reach their run limits, and the pending list holds every open row. The design notes hold the record of each failure.
+Every figure below comes from the schematic (no block is drawn yet) at the typical corner (tt, VDD 1.2 V, VIN 3.3 V, 27 C) unless a corner is named. In the 10 MHz range the closed loop runs through all three of its benches at tt and meets every row they carry there, at about 58 CPU-s per simulated microsecond. The loop was damped by raising the proportional gain (design notes, Loop). At the other corners and in the 20 MHz range the rows are still open: slow_cold settles slowly because the delay lines gain more there, fast_cold costs more per microsecond, and the 20 MHz range costs about 130 CPU-s per microsecond. The pending list holds every open row with its best figure, and the design notes hold the record of each failure.
 
 | Figure | Value | Run |
 |---|---|---|
-| Start-up settling from the start of the reference ramp | 13.5 us (row: at most 20 us) | `signoff sim signoff/nukphase.toml startup --corner tt --at fsel=0` |
-| Phase difference during start-up | 0.089 to 0.450 cycles (rows: 0 to 1) | same |
-| Mean output over the last 2 us at 150 mA, still ringing | 1.1982 V, 1.8 mV below twice the reference (row: within 12 mV; the bench gives no figure because the output is not quiet) | `signoff sim signoff/nukphase.toml steady --corner tt --at fsel=0` |
-| Efficiency and controller current over the same 2 us | 86.0%, 0.18 mA | same |
-| Switching ripple within one period | 2.6 mV peak to peak (9.7 mV over 2 us with the ring) | same |
-| Undershoot for the 50 to 200 mA step, read from the waveform | about 59 mV at VIN 3.0 V (row: at most 80 mV; the bench gives no figure because the output rings before the step) | `signoff sim signoff/nukphase.toml load_step --corner tt` |
+| Output error at 150 mA (mean over a quiet 2 us, less twice the reference) | +0.41 mV (row at tt: within 6 mV) | `signoff sim signoff/nukphase.toml steady --corner tt --at fsel=0` |
+| Ripple over the same 2 us | 3.19 mV peak to peak (row: at most 10 mV) | same |
+| Efficiency and controller current | 88.2%, 0.182 mA (rows: at least 75%, at most 0.6 mA) | same |
+| Output quiet within 1 mV from | 6.7 us, the release being at 1.16 us | same |
+| Output error at slow_cold | -4.0 mV (row: within 12 mV), quiet only from 12.3 us | `signoff sim signoff/nukphase.toml steady --corner slow_cold --at fsel=0` |
+| Undershoot for the 50 to 200 mA step at VIN 3.0 V | 55.0 mV (row: at most 80 mV) | `signoff sim signoff/nukphase.toml load_step --corner tt` |
+| Recovery into 12 mV after the step | 2.3 us (row: at most 10 us) | same |
+| Start-up settling from the start of the reference ramp | 10.4 us (row: at most 20 us) | `signoff sim signoff/nukphase.toml startup --corner tt --at fsel=0` |
+| Phase difference during start-up, from the release | 0.091 to 0.386 cycles (rows: 0 to 1), first duty 0.21 | same |
 | Power path alone at a fixed duty, 150 mA | efficiency 88.4% without the controller, dead times 0.52 and 1.28 ns | `signoff sim benches/own.toml power --corner tt --at fsel=0` |
 | Bias output current, each of three | 4.59 uA (3.48 at slow_hot, 5.95 at fast_cold) | `signoff sim signoff/nukphase.toml bias_start`, all four corners |
 | Bias start-up after the 10 us supply ramp | 0 us at all four corners (row: at most 2 us) | same |
@@ -42,12 +45,13 @@ Every figure below comes from the schematic (no block is drawn yet) at the typic
 | VCO gain and f/K_VCO, 10 MHz range | 0.904 MHz/V, 11.1 V | same |
 | Pair offset without mismatch | -0.30 mV (check: within 2 mV) | same |
 | Output offset from 25 mismatch samples | sigma about 30 mV in both ranges (row: 24 mV at 3 sigma, unmet) | `signoff sim signoff/nukphase.toml vco_pair` |
-| VCDL1 delay and gain | 7.9 ns, 28.2 ns/V | `signoff sim benches/own.toml vcdl_tau --corner tt --at fsel=0` |
-| VCDL2 delay and gain | 71.4 ns, 812 ns/V | same |
+| VCDL1 delay and gain | 21.7 ns, 115 ns/V | `signoff sim benches/own.toml vcdl_tau --corner tt --at fsel=0` |
+| VCDL2 delay and gain | 71.3 ns, 806 ns/V | same |
+| Loop model with the tt block gains, 10 MHz, 150 mA | crossover 450 kHz, 61 degrees; closed-loop pair at 389 kHz, damping 0.66 | `python3 -m nukphase.loopmodel k_vcdl1=115 tau1=21.7` |
 
 ![Start-up at tt in the 10 MHz range](doc/startup_tt.png)
 
-Start-up on the 10 us reference ramp at tt in the 10 MHz range with a 50 mA load (`make run`, which runs `signoff sim signoff/nukphase.toml startup --corner tt --at fsel=0`). The first duty after the release is 0.45 of a cycle, so the output overshoots the ramp to 0.68 V before the loop pulls it back.
+Start-up on the 10 us reference ramp at tt in the 10 MHz range with a 50 mA load (`make run`, which runs `signoff sim signoff/nukphase.toml startup --corner tt --at fsel=0`). The loop is released at 0.21 of a cycle while the reference is still near zero, so the output rises to about 0.64 V before the loop pulls it back to the ramp.
 
 ## Setting up and running
 
