@@ -144,6 +144,22 @@ Numerical recipe
    20 MHz), and in ``reverse`` SW swung to 4.7 V and -1.11 V on the linearised body diodes. So the
    clamps stay, and so does the recipe.
 
+   Where the plain-gear stops fall. With the damped loop (Loop, Output rings near the compensator
+   zeros), eight ``steady`` runs at tt with plain gear, each on a copy with one change, stopped at 1.2
+   to 7.9 us: unchanged (2.08 us), the Schottky arrays drawn as 100 units of 20 (2.84 us), ``trtol=3``
+   with those units (6.77 us), an ideal VDD (5.57 us), ideal VDD and VIN (7.86 us), ``abstol=1e-10``
+   (1.23 us), a two-inverter buffer between Q and the dead time (1.89 us) and LSEN fed to the dead time
+   through an ideal buffer (4.08 us), and in the 20 MHz range unchanged at 1.53 us. Seven stops fall
+   where CKD resets the phase detector and the high side is about to turn off (39 to 52 ns after a
+   rising CKR edge at 10 MHz, 21 ns at 20 MHz), one falls on a CKR edge, and the ``abstol`` run stopped
+   before its second CKR edge. The element named is always a diode of a Schottky
+   array, but SW is flat at that moment (3.1 to 3.2 V, high side on), so the array only fails its
+   current test first. With both Q and LSEN fed to the dead time through ideal buffers the run went the
+   whole 8 us at about 260 points per period and 25 CPU-s/us, but with stops this far apart one run
+   proves nothing, and an ideal buffer is not a circuit. The power path alone with plain gear runs
+   20 us at 264 points per period and 4 CPU-s/us (``power``, tt), so the controller's 250 MOS carry
+   nearly all of the cost of a closed-loop run.
+
    Cost of the closed-loop benches with this recipe and the power FETs as units, one run per core with
    up to six runs on the machine at once (``signoff sim signoff/nukphase.toml BENCH --corner CORNER``):
 

@@ -27,10 +27,12 @@ the plan against the specification added rows 12 and 13, and a review of the fir
    * - 2
      - With K_VCO of 2.5 MHz/V the compensator zeros sit on the LC resonance with a damping of 0.13.
      - high
-     - K_VCO 0.9 MHz/V, K_VCDL1 30 ns/V, K_VCDL2 800 ns/V and a 40 ns high-pass filter, each path's delay
-       counted.
-     - ``load_step`` row ``load_step_recovery`` at every corner. The measured gains are in the design
-       notes. The phase margin row waits for the model.
+     - K_VCO 0.9 MHz/V, K_VCDL2 800 ns/V and a 40 ns high-pass filter, each path's delay counted. With
+       K_VCDL1 at the planned 30 ns/V the zeros still had a damping of 0.21 and the transistor loop rang
+       at 167 kHz, so K_VCDL1 is 115 ns/V (design notes, Loop).
+     - ``load_step`` row ``load_step_recovery`` at every corner, and the quiet time that ``steady`` and
+       ``load_step`` print. ``python3 -m nukphase.loopmodel`` gives the crossovers and closed-loop
+       poles for a set of gains. The phase margin row waits for the model.
    * - 3
      - The first offset allocation gave 50 mV at 3 sigma once f_sw/K_VCO rose to 11 V.
      - high
@@ -75,8 +77,8 @@ the plan against the specification added rows 12 and 13, and a review of the fir
    * - 9
      - No 20 MHz gain set of the first plan met 45 degrees.
      - medium
-     - Ring and delay-line currents both double in the 20 MHz range, so the duty gains and f_sw/K_VCO
-       stay.
+     - Ring and VCDL2 currents double in the 20 MHz range, so f_sw/K_VCO and the derivative duty gain
+       stay; VCDL1 keeps its 10 MHz current, so its duty gain doubles with the integral gain.
      - ``make fv`` prints the delay and gain of both delay lines in both ranges. The phase margin row at
        20 MHz waits for the model.
    * - 10
@@ -136,8 +138,8 @@ the plan against the specification added rows 12 and 13, and a review of the fir
      - With the plant's Q taken from the load alone, the 20 MHz gains give 44 degrees nominal and 21
        degrees at the low corner.
      - high
-     - The delay-line currents stay near their 10 MHz values in the 20 MHz range, and RANGE may change
-       only while EN is low.
+     - VCDL1 keeps its 10 MHz current in the 20 MHz range (RANGE tied low inside tcore), and RANGE may
+       change only while EN is low.
      - ``loop_phase_margin`` at fsel 1, which waits for the model; ``steady`` at fsel 1.
    * - 19
      - A VCDL2 bias set by rsil squares the rsil spread of K_VCDL2 times tau.

@@ -71,6 +71,6 @@ make test     # what CI runs: unit tests, then signoff run on each configuration
 | circuits/ | one block a file; nukphase.spice is the top level |
 | benches/ | the sign-off benches, the board parts and the bench harness; blocks/ holds block benches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| nukphase/ | waveform measurements, plots and the CPU report |
+| nukphase/ | waveform measurements, plots, the CPU report and the averaged loop model |
 | tests/ | unit tests of the measurements, with their cases, and the planted faults |
 | doc/ | design review and design notes |
