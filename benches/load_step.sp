@@ -5,10 +5,11 @@
 .include harness.spice
 .include recipe.spice
 
-* Started near the working point at 50 mA, as the steady bench is. The step comes 11 us after the
-* release and the run ends 11 us after the step.
+* Started near the working point at 50 mA, as the steady bench is. The step comes 13 us after the
+* release, because at fast_cold the output still creeps 1.3 mV over the 2 us before 12 us, and the
+* run ends 11 us after the step.
 .param vdd=1.2 vin=3.0 fsel=0
-.param tstep=12u tstop=23u
+.param tstep=14u tstop=25u
 .csparam tstop={tstop}
 
 XBOARD sw vout 0 board il0=50m vout0=1.2

@@ -160,21 +160,41 @@ Numerical recipe
    20 us at 264 points per period and 4 CPU-s/us (``power``, tt), so the controller's 250 MOS carry
    nearly all of the cost of a closed-loop run.
 
-   Cost of the closed-loop benches with this recipe and the power FETs as units, one run per core with
-   up to six runs on the machine at once (``signoff sim signoff/nukphase.toml BENCH --corner CORNER``):
+   Cost of the closed-loop benches with this recipe, the power FETs as units and the damped loop (Loop,
+   Output rings near the compensator zeros), one run per core with up to eight runs on the machine at
+   once (``signoff sim signoff/nukphase.toml BENCH --corner CORNER --at fsel=RANGE``). Points are
+   accepted points per switching period; a figure marked with a star is from a run at an earlier length
+   (startup 24 us, load_step with its step at 12 us).
 
-   ==========  =========  =====  ======  ==========================  ==========  ========
-   Bench       Corner     Range  Length  Result                      Points      CPU-s/us
-   ==========  =========  =====  ======  ==========================  ==========  ========
-   steady      tt         10     16 us   reaches its end             1014        59.6
-   steady      slow_cold  10     16 us   reaches its end             1158        56.0
-   steady      fast_cold  10     16 us   stopped by the 25 min limit
-   startup     tt         10     24 us   reaches its end, rows met   1035        62.9
-   load_step   tt         10     23 us   reaches its end             1022        67.0
-   ==========  =========  =====  ======  ==========================  ==========  ========
+   ==========  =========  ======  ======  ===============================================  ======  ========
+   Bench       Corner     Range   Length  Result                                           Points  CPU-s/us
+   ==========  =========  ======  ======  ===============================================  ======  ========
+   steady      tt         10 MHz  16 us   rows met, quiet from 6.7 us                      1036    58.0
+   steady      slow_hot   10 MHz  16 us   rows met, quiet from 10.8 us                     1080    44.5
+   steady      slow_cold  10 MHz  16 us   rows met, quiet from 12.3 us                     1153    47.4
+   steady      fast_cold  10 MHz  16 us   rows met, quiet from 9.0 us                      1000    88.9
+   steady      tt         20 MHz  16 us   rows met, quiet from 6.5 us                      924     113.8
+   steady      slow_hot   20 MHz  16 us   rows met, quiet from 8.2 us                      961     84.4
+   steady      fast_cold  20 MHz  16 us   not finished after 38 CPU-minutes (stopped)
+   load_step   tt         10 MHz  25 us   rows met, quiet from 7.8 us                      1057    74.9
+   load_step   slow_cold  10 MHz  25 us   rows met, quiet from 9.2 us                      1110    61.5
+   load_step   slow_hot   10 MHz  25 us   not quiet before the step                        1047    54.3
+   load_step   fast_cold  10 MHz  23 us*  not quiet before the step at 12 us               1042    98.9
+   load_step   fast_cold  10 MHz  25 us   rows met, quiet from 10.2 us                     1041    105.4
+   startup     tt         10 MHz  24 us*  rows met, settled in 10.4 us                     1029    57.7
+   startup     slow_hot   10 MHz  20 us   rows met, settled in 10.8 us                     1043    45.3
+   startup     slow_cold  10 MHz  20 us   rows met, settled in 10.5 us                     1125    52.7
+   startup     fast_cold  10 MHz  20 us   rows met, settled in 10.2 us                     1040    104.2
+   startup     tt         20 MHz  24 us*  rows met, settled in 11.2 us                     936     119.4
+   startup     slow_cold  20 MHz  20 us   rows met, settled in 11.4 us                     1008    106.6
+   startup     slow_hot   20 MHz  20 us   still moving 3.8 mV over the last 2 us           935     85.2
+   ==========  =========  ======  ======  ===============================================  ======  ========
 
-   A 24 us steady run at tt reached a 26-minute limit with six runs sharing the machine, so the steady
-   bench stays at 16 us.
+   fast_cold costs about 1.5 times tt per microsecond, because its switching frequency is 14.6 MHz in
+   the 10 MHz range. The load step now comes at 14 us: at fast_cold the output still moved 1.3 mV over
+   the 2 us before 12 us, on the slow tail of the release (Loop, Slow tail at slow_cold). At slow_hot
+   the release of the precharged bench overshoots to 1.321 V, and the output still creeps 1.2 mV over
+   the 2 us before the step even at 14 us, so that corner gives no load-step figure yet.
 
 Bulk and gate resistance of the power FETs
    The power path still collapsed (step 2.5e-21 s, trouble node ``vin``, once the source-internal node of
@@ -386,7 +406,7 @@ Output rings near the compensator zeros
    On the transistors at tt in the 10 MHz range (``signoff sim signoff/nukphase.toml steady``,
    ``load_step`` and ``startup`` with ``--corner tt --at fsel=0``): after the release the output dips to
    0.99 V, overshoots to 1.249 V at 3.2 us and is quiet within 1 mV from 6.7 us, at 1.2004 V. The load
-   step undershoots by 55.0 mV and is back within 12 mV after 2.3 us, with a quiet output from 7.8 us
+   step undershoots by 55.6 mV and is back within 12 mV after 2.4 us, with a quiet output from 7.8 us
    before the step. Start-up settles in 10.4 us from the start of the ramp (13.5 before).
 
 Slow tail at slow_cold
@@ -399,6 +419,13 @@ Slow tail at slow_cold
    a 2.1 us time constant, and only 42 degrees of margin at a 740 kHz crossover. Both come from the
    gain spread of the delay lines (Delay lines, Gain spread of VCDL2), which the corner work has to
    close.
+
+Slow swing at slow_hot in the 20 MHz range
+   ``startup`` at slow_hot in the 20 MHz range is within 2% of its end value 12.0 us after the start of
+   the ramp, with the phase between 0.063 and 0.472 cycles, but its output overshoots to 1.225 V (period
+   average) at 12.7 us, swings back to 1.1945 V at 17.6 us and still moves 3.8 mV over the last 2 us of
+   the 20 us run, so the post fails the run. The 10 MHz run at the same corner is quiet. The delay-line
+   gains at slow_hot have not been measured, so the model cannot place this swing yet.
 
 First duty after the release
    The start-up post read a first duty of 0.45 of a cycle at tt, where the release sequence was meant to

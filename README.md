@@ -25,7 +25,7 @@ nukphase is a synchronous buck converter for IHP SG13G2 whose compensator works 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) at the typical corner (tt, VDD 1.2 V, VIN 3.3 V, 27 C) unless a corner is named. In the 10 MHz range the closed loop runs through all three of its benches at tt and meets every row they carry there, at about 58 CPU-s per simulated microsecond. The loop was damped by raising the proportional gain (design notes, Loop). At the other corners and in the 20 MHz range the rows are still open: slow_cold settles slowly because the delay lines gain more there, fast_cold costs more per microsecond, and the 20 MHz range costs about 130 CPU-s per microsecond. The pending list holds every open row with its best figure, and the design notes hold the record of each failure.
+Every figure below comes from the schematic (no block is drawn yet) at the typical corner (tt, VDD 1.2 V, VIN 3.3 V, 27 C) unless a corner is named. The loop was damped by raising the proportional gain (design notes, Loop). In the 10 MHz range the closed loop now runs through all three of its benches at every corner, at 45 to 100 CPU-s per simulated microsecond, and meets the steady and start-up rows at all four corners and the load-step rows at tt, slow_cold and fast_cold. At slow_hot the precharged start of the load-step bench overshoots and still creeps before the step, so that corner gives no load-step figure yet. In the 20 MHz range (85 to 120 CPU-s per microsecond at tt and the slow corners) the steady and start-up rows are met at tt, the steady rows at slow_hot and the start-up rows at slow_cold, while start-up at slow_hot still swings slowly at the end of its run. The pending list holds every open row with its best figure, and the design notes hold the record of each failure.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -34,8 +34,8 @@ Every figure below comes from the schematic (no block is drawn yet) at the typic
 | Efficiency and controller current | 88.2%, 0.182 mA (rows: at least 75%, at most 0.6 mA) | same |
 | Output quiet within 1 mV from | 6.7 us, the release being at 1.16 us | same |
 | Output error at slow_cold | -4.0 mV (row: within 12 mV), quiet only from 12.3 us | `signoff sim signoff/nukphase.toml steady --corner slow_cold --at fsel=0` |
-| Undershoot for the 50 to 200 mA step at VIN 3.0 V | 55.0 mV (row: at most 80 mV) | `signoff sim signoff/nukphase.toml load_step --corner tt` |
-| Recovery into 12 mV after the step | 2.3 us (row: at most 10 us) | same |
+| Undershoot for the 50 to 200 mA step at VIN 3.0 V | 55.6 mV (row: at most 80 mV) | `signoff sim signoff/nukphase.toml load_step --corner tt` |
+| Recovery into 12 mV after the step | 2.4 us (row: at most 10 us) | same |
 | Start-up settling from the start of the reference ramp | 10.4 us (row: at most 20 us) | `signoff sim signoff/nukphase.toml startup --corner tt --at fsel=0` |
 | Phase difference during start-up, from the release | 0.091 to 0.386 cycles (rows: 0 to 1), first duty 0.21 | same |
 | Power path alone at a fixed duty, 150 mA | efficiency 88.4% without the controller, dead times 0.52 and 1.28 ns | `signoff sim benches/own.toml power --corner tt --at fsel=0` |
