@@ -174,20 +174,30 @@ the plan against the specification added rows 12 and 13, and a review of the fir
 What has been run
 -----------------
 
-The closed-loop benches run in CI with the recipe of row 14 at 55 to 67 CPU-s per simulated
-microsecond at 10 MHz. In the last CI run (77 minutes on 8 cores) ``startup`` met its three rows at
-slow_hot and slow_cold in the 10 MHz range (settling 17.2 and 13.9 us), and ``steady`` and ``load_step``
-ran to their ends at slow_hot and slow_cold, ``steady`` at tt too, but the output rings at about
-167 kHz, so neither bench sees the quiet output that its figures need (rows 2 and 6). At tt
-``startup`` and ``load_step`` reached their 30-minute limits in CI with eight runs sharing the machine,
-and in own runs ``startup`` met its rows there (settling 13.5 us, phase 0.089 to 0.450 cycles). Every
-fast_cold run and every 20 MHz run (about 130 CPU-s per microsecond) reached its limit. The test of row 1 reads a first duty of 0.45 of a cycle at tt,
-well above the 0.1 of the fix, and the output overshoots the start of the ramp to 0.68 V. The own runs
+The closed-loop benches run in CI with the recipe of row 14. The last CI run (``.ci/run`` on a clean
+clone, 89 minutes on 8 cores) met ``regulation_typical`` at tt (+0.41 mV), ``ripple``, ``efficiency``
+and ``controller_current`` at every corner where they apply, and the regulation, start-up and
+load-step rows at every corner of the 10 MHz range except the load step at slow_hot, where the
+output still creeps before the step. In the 20 MHz range ``steady`` met its row at tt, slow_hot and
+slow_cold and ``startup`` its rows at tt and slow_cold; at slow_hot ``startup`` still moves at the
+end of its run, and both fast_cold runs reached their limits. ``vco_pair`` (rows 3 and 4) misses the
+offset row at every corner (3 sigma 52 to 83 mV).
+
+Own runs (``signoff sim``, one run per core) on the same design: ``steady`` meets its rows at every
+corner of the 10 MHz range and at tt and slow_hot in the 20 MHz range; ``startup`` meets its rows at
+every corner of the 10 MHz range and at tt and slow_cold in the 20 MHz range, and at slow_hot in the
+20 MHz range it still moves 3.8 mV over the last 2 us of the run; ``load_step`` meets its rows at tt,
+slow_cold and fast_cold, and at slow_hot the output still creeps before the step (rows 2 and 10). The
+figures and the cost of each run are in the design notes (Numerical recipe). The test of row 1 reads a
+first duty of 0.21 of a cycle at tt, 0.13 at slow_hot, 0.20 at slow_cold and 0.09 at fast_cold in the
+10 MHz range, and 0.12 at tt in the 20 MHz range: at tt and slow_cold above the 0.02 to 0.2 of the fix,
+and the output rises to about 0.64 V before the loop pulls it back to the ramp. The own runs
 ``make en-early``, ``make vref-drop``, ``make en-toggle``, ``make precharged`` and ``make supply-order``
 exist as decks and make targets and have not been run. ``vco_pair`` (rows 3 and 4) runs in CI on the
 schematic: its offset without mismatch is -0.30 mV at tt, and its 3-sigma offset misses the row.
-``vcdl_tau`` has been run on the final delay lines at every corner (row 12: from a common mode of 0 to
-0.4 V each gain stays at least 0.77 of its value at 0.6 V in the 10 MHz range, 0.61 for VCDL1 at
-20 MHz, and the delay at balance moves by at most 1.9%), and ``vco_fv`` at tt and slow_cold. The power
-path alone (``power`` and ``reverse`` of the own configuration) runs to its end at every corner in both
-ranges.
+``vcdl_tau`` has been run on VCDL1 as it is now at tt, slow_cold and fast_cold in the 10 MHz range
+(row 12: from a common mode of 0 to 0.4 V its gain is 1.00 to 1.56 of its value at 0.6 V, and the
+delay at balance moves by at most 2.6%), and on VCDL2 at every corner before; ``vco_fv`` at tt and
+slow_cold; ``vcdl_hold`` on VCDL1 as it is now at tt only (a held edge within 0.08 ns of its hold
+time). The power path alone (``power`` and ``reverse`` of the own configuration) runs to its end at
+every corner in both ranges.

@@ -25,7 +25,7 @@ nukphase is a synchronous buck converter for IHP SG13G2 whose compensator works 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) at the typical corner (tt, VDD 1.2 V, VIN 3.3 V, 27 C) unless a corner is named. The loop was damped by raising the proportional gain (design notes, Loop). In the 10 MHz range the closed loop now runs through all three of its benches at every corner, at 45 to 100 CPU-s per simulated microsecond, and meets the steady and start-up rows at all four corners and the load-step rows at tt, slow_cold and fast_cold. At slow_hot the precharged start of the load-step bench overshoots and still creeps before the step, so that corner gives no load-step figure yet. In the 20 MHz range (85 to 120 CPU-s per microsecond at tt and the slow corners) the steady and start-up rows are met at tt, the steady rows at slow_hot and the start-up rows at slow_cold, while start-up at slow_hot still swings slowly at the end of its run. The pending list holds every open row with its best figure, and the design notes hold the record of each failure.
+Every figure below comes from the schematic (no block is drawn yet) at the typical corner (tt, VDD 1.2 V, VIN 3.3 V, 27 C) unless a corner is named. The loop was damped by raising the proportional gain (design notes, Loop). In the 10 MHz range the closed loop now runs through all three of its benches at every corner, at 45 to 100 CPU-s per simulated microsecond, and meets the steady and start-up rows at all four corners and the load-step rows at tt, slow_cold and fast_cold. At slow_hot the precharged start of the load-step bench overshoots and still creeps before the step, so that corner gives no load-step figure yet. In the 20 MHz range (85 to 120 CPU-s per microsecond at tt and the slow corners) the steady row is met at tt, slow_hot and slow_cold and the start-up rows at tt and slow_cold, while start-up at slow_hot still swings slowly at the end of its run and both fast_cold runs reach their limits in CI. The pending list holds every open row with its best figure, and the design notes hold the record of each failure.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -62,7 +62,7 @@ make run      # the converter starting up at the typical corner: prints its figu
 make test     # what CI runs: unit tests, then signoff run on each configuration, the pending list and the CPU time of each bench
 ```
 
-`.ci/run` installs what is missing and then calls `make test`. A whole CI run took 77 minutes on 8 cores (4647 s), most of it in the 20 closed-loop runs, 8 of which reached their limit of 26 or 30 minutes. That is inside the 90 minutes that the architecture allows but far above its 30-minute aim. `make run` takes about 25 minutes on one core.
+`.ci/run` installs what is missing and then calls `make test`. The last whole CI run took 89 minutes on 8 cores (5335 s), most of it in the 20 closed-loop runs, 2 of which (both at fast_cold in the 20 MHz range) reached their limits of 40 and 45 minutes. That is inside the 90 minutes that the architecture allows but far above its 30-minute aim. `make run` takes about 20 minutes on one core.
 
 ## Layout of the repository
 
