@@ -145,13 +145,14 @@ def startup(folder):
     ramp = low[0] - (high[0] - low[0]) / 8
     final = mean_over(time, vout, time[-1] - 1e-6, time[-1])
     # the output must have stopped moving by the end, or the final value and the settling time are not known
-    ends, averages = cycle_averages(time, vout, clock_edges(table, "ckr"))
+    edges = clock_edges(table, "ckr")
+    ends, averages = cycle_averages(time, vout, edges)
     quiet_at_end(ends, averages, QUIET_WINDOW, QUIET_DRIFT)
     return {
         "settle_us": settle_time(time, vout, final, STARTUP_BAND * final, ramp) * 1e6,
         **phase_figures(table)[2],
         **stress(table),
-        **run_cost(folder, table, clock_edges(table, "ckr")),
+        **run_cost(folder, table, edges),
     }
 
 
