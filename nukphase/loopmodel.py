@@ -69,10 +69,15 @@ def compensator(loop):
     return _add(_add(integral, proportional), derivative)
 
 
+def _output_load(loop):
+    """Z, the load in parallel with the output capacitor and its ESR, as numerator and denominator."""
+    return (np.array([loop.r_load * loop.c_uf * loop.r_esr, loop.r_load]),
+            np.array([loop.c_uf * (loop.r_load + loop.r_esr), 1.0]))
+
+
 def plant(loop):
     """VOS per unit of duty."""
-    z_num = np.array([loop.r_load * loop.c_uf * loop.r_esr, loop.r_load])
-    z_den = np.array([loop.c_uf * (loop.r_load + loop.r_esr), 1.0])
+    z_num, z_den = _output_load(loop)
     den = np.polyadd(np.polymul([loop.l_uh, loop.r_series], z_den), z_num)
     return loop.vin * z_num, den
 
@@ -101,10 +106,9 @@ def closed_loop_poles(loop, f_max=3.0):
 
 def load_step(loop, step_a=0.15, stop_us=15.0, points=15001):
     """Output change after a load current step at t = 0, from the closed-loop output impedance by residues."""
-    p_num, p_den = plant(loop)
-    z_num = np.array([loop.r_load * loop.c_uf * loop.r_esr, loop.r_load])
-    # open-loop output impedance (s L + R_s) || Z, then divided by 1 + L
-    zo = np.polymul([loop.l_uh, loop.r_series], z_num), p_den
+    z_num, _ = _output_load(loop)
+    # open-loop output impedance (s L + R_s) || Z, over the plant's denominator, then divided by 1 + L
+    zo = np.polymul([loop.l_uh, loop.r_series], z_num), plant(loop)[1]
     l_num, l_den = loop_gain(loop)
     num = np.polymul(zo[0], l_den)
     den = np.polymul(zo[1], np.polyadd(l_den, l_num))
