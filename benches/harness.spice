@@ -1,6 +1,6 @@
 * Supplies, reference and pins around the whole converter
 
-* From power-up the supplies rise together and EN follows once the bias has settled.
+* From power-up the supplies rise together and EN follows 0.8 us later.
 .param tsup=200n ten=1u tref=0 tramp=200n
 
 * own runs move these past the run to use them: VREF falls at tdrop, EN is low for 1 us from tenoff

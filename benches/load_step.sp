@@ -5,16 +5,16 @@
 .include harness.spice
 .include recipe.spice
 
-* Started near the working point at 50 mA, as the steady bench is. The step comes 13 us after the
-* release, because at fast_cold the output still creeps 1.3 mV over the 2 us before 12 us, and the
-* run ends 11 us after the step.
+* Started near the working point, as the steady bench is, with 50 mA from EN. The step comes 14 us
+* after the release, because at slow_hot the output is quiet only from 12 us, and the run ends 10 us
+* after the step, because at slow_cold the output still moves until 9 us after it.
 .param vdd=1.2 vin=3.0 fsel=0
-.param tstep=14u tstop=25u
+.param tstep=15u tstop=25u
 .csparam tstop={tstop}
 
-XBOARD sw vout 0 board il0=50m vout0=1.2
+XBOARD sw vout 0 board vout0=1.2
 VLOAD vout load 0
-ILOAD load 0 pwl(0 50m {tstep} 50m {tstep+100n} 200m)
+ILOAD load 0 pwl(0 0 {ten} 0 {ten+100n} 50m {tstep} 50m {tstep+100n} 200m)
 
 .tran 2n {tstop} 0 {tmax} uic
 .save v(vout) v(xdut.ckr) i(vload) v(vin) v(sw) v(xdut.pg) v(xdut.ng)

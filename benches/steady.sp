@@ -6,15 +6,18 @@
 .include recipe.spice
 
 * The reference is at 0.6 V and the output at 1.2 V before EN rises, so the run starts near the
-* working point. A saved state cannot serve here: with uic the gate charge of every MOS sits on an
-* inner node of the model that .ic cannot set (design notes, Initial state from a saved run).
+* working point. The load comes on with EN over 100 ns, because a load on the idle output
+* took it down to 1.0 V by the release. A saved state cannot serve here: with uic the gate
+* charge of every MOS sits on an inner node of the model that .ic cannot set (design notes,
+* Initial state from a saved run).
 .param vdd=1.2 vin=3.3 fsel=0 iload=150m
-.param tstop=16u
+* The 20 MHz range settles sooner, its integral gain being twice as high, so its run is shorter.
+.param tstop={fsel > 0.5 ? 12u : 14u}
 .csparam tstop={tstop}
 
-XBOARD sw vout 0 board il0={iload} vout0=1.2
+XBOARD sw vout 0 board vout0=1.2
 VLOAD vout load 0
-ILOAD load 0 {iload}
+ILOAD load 0 pwl(0 0 {ten} 0 {ten+100n} {iload})
 
 .tran 2n {tstop} 0 {tmax} uic
 .save v(vout) v(vrefsrc) v(xdut.ckr) i(vvin) i(vvdd) i(vload) v(vin) v(vdd) v(sw) v(xdut.pg) v(xdut.ng)

@@ -86,8 +86,9 @@ Release with a charged output
 Operating point of the whole converter
    With ``reltol=1e-4`` the operating point of the whole converter failed after gmin and source stepping.
    The closed-loop benches therefore start with ``uic`` from a power-up: supplies ramp from zero in
-   200 ns, EN rises after the bias has settled, and the board capacitor starts charged where the bench
-   wants a steady state. This is also the start a user sees.
+   200 ns, EN rises 0.8 us later (before the bias has settled at slow_hot, see Loop, Bias still
+   settling at the release), and the board capacitor starts charged where the bench wants a steady
+   state. This is also the start a user sees.
 
 Initial state from a saved run
    To shorten the steady and load-step benches we saved every node of a 14 us run at the working
@@ -108,16 +109,16 @@ Numerical recipe
    from the saved state of the previous note, which is not the working point but exercises the same
    edges. Points are accepted points per switching period.
 
-   ===========================================  ==================================  ==========  =========
-   Options (all with ``method=gear``, tmax 2 ns)  Start-up deck, 10 MHz                Points      CPU-s/us
-   ===========================================  ==================================  ==========  =========
-   none                                         stops at 1.5 to 3.4 us              about 360   16 to 47
-   ``reltol=1e-4``                              stops at 5.13 us                                95
-   ``chgtol=1e-16``                             stops at 8.5 us                     about 600   94
-   ``maxord=1 gmin=1e-10``                      stops at 5.03 us                                172
-   ``trtol=3``                                  stops at 1.89 us (6.45 us, 20 MHz)  473         42
-   ``trtol=3 chgtol=1e-16``                     20 us without a stop                1000        70 to 130
-   ===========================================  ==================================  ==========  =========
+   ===============================================  ==================================  ==========  =========
+   Options (all with ``method=gear``, tmax 2 ns)    Start-up deck, 10 MHz                Points      CPU-s/us
+   ===============================================  ==================================  ==========  =========
+   none                                             stops at 1.5 to 3.4 us              about 360   16 to 47
+   ``reltol=1e-4``                                  stops at 5.13 us                                95
+   ``chgtol=1e-16``                                 stops at 8.5 us                     about 600   94
+   ``maxord=1 gmin=1e-10``                          stops at 5.03 us                                172
+   ``trtol=3``                                      stops at 1.89 us (6.45 us, 20 MHz)  473         42
+   ``trtol=3 chgtol=1e-16``                         20 us without a stop                1000        70 to 130
+   ===============================================  ==================================  ==========  =========
 
    Other changes ran no further: KLU, ``pivrel``, ``abstol``, ``itl4``, a 1 nF VIN bypass, 1 and
    0.5 ns maximum steps and a low-side FET split into ten instances. We use ``trtol=3 chgtol=1e-16``
@@ -160,41 +161,66 @@ Numerical recipe
    20 us at 264 points per period and 4 CPU-s/us (``power``, tt), so the controller's 250 MOS carry
    nearly all of the cost of a closed-loop run.
 
-   Cost of the closed-loop benches with this recipe, the power FETs as units and the damped loop (Loop,
-   Output rings near the compensator zeros), one run per core with up to eight runs on the machine at
-   once (``signoff sim signoff/nukphase.toml BENCH --corner CORNER --at fsel=RANGE``). Points are
-   accepted points per switching period; a figure marked with a star is from a run at an earlier length
-   (startup 24 us, load_step with its step at 12 us).
+   Cost of the closed-loop benches with this recipe, the power FETs as units, the damped loop (Loop,
+   Output rings near the compensator zeros) and the load coming on with EN (Loop, Load on the idle
+   output), one run per core with up to eight runs on the machine at once (``signoff sim
+   signoff/nukphase.toml BENCH --corner CORNER --at fsel=RANGE``). Points are accepted points per
+   switching period. The start-up figures are from the last whole CI run before the load change, which
+   does not touch that bench, except fast_cold in the 20 MHz range, which reached its limit there. The
+   steady runs of 16 us were made before the bench was shortened to 14 us (12 us in the 20 MHz range),
+   which gives the same figures, because each run is the same up to its end.
 
-   ==========  =========  ======  ======  ===============================================  ======  ========
-   Bench       Corner     Range   Length  Result                                           Points  CPU-s/us
-   ==========  =========  ======  ======  ===============================================  ======  ========
-   steady      tt         10 MHz  16 us   rows met, quiet from 6.7 us                      1036    58.0
-   steady      slow_hot   10 MHz  16 us   rows met, quiet from 10.8 us                     1080    44.5
-   steady      slow_cold  10 MHz  16 us   rows met, quiet from 12.3 us                     1153    47.4
-   steady      fast_cold  10 MHz  16 us   rows met, quiet from 9.0 us                      1000    88.9
-   steady      tt         20 MHz  16 us   rows met, quiet from 6.5 us                      924     113.8
-   steady      slow_hot   20 MHz  16 us   rows met, quiet from 8.2 us                      961     84.4
-   steady      fast_cold  20 MHz  16 us   not finished after 38 CPU-minutes (stopped)
-   load_step   tt         10 MHz  25 us   rows met, quiet from 7.8 us                      1057    74.9
-   load_step   slow_cold  10 MHz  25 us   rows met, quiet from 9.2 us                      1110    61.5
-   load_step   slow_hot   10 MHz  25 us   not quiet before the step                        1047    54.3
-   load_step   fast_cold  10 MHz  23 us*  not quiet before the step at 12 us               1042    98.9
-   load_step   fast_cold  10 MHz  25 us   rows met, quiet from 10.2 us                     1041    105.4
-   startup     tt         10 MHz  24 us*  rows met, settled in 10.4 us                     1029    57.7
-   startup     slow_hot   10 MHz  20 us   rows met, settled in 10.8 us                     1043    45.3
-   startup     slow_cold  10 MHz  20 us   rows met, settled in 10.5 us                     1125    52.7
-   startup     fast_cold  10 MHz  20 us   rows met, settled in 10.2 us                     1040    104.2
-   startup     tt         20 MHz  24 us*  rows met, settled in 11.2 us                     936     119.4
-   startup     slow_cold  20 MHz  20 us   rows met, settled in 11.4 us                     1008    106.6
-   startup     slow_hot   20 MHz  20 us   still moving 3.8 mV over the last 2 us           935     85.2
-   ==========  =========  ======  ======  ===============================================  ======  ========
+   ==========  =========  ======  ======  ====================================================  ======  ========
+   Bench       Corner     Range   Length  Result                                                Points  CPU-s/us
+   ==========  =========  ======  ======  ====================================================  ======  ========
+   steady      tt         10 MHz  16 us   rows met, quiet from 5.9 us                           1040    69.4
+   steady      slow_hot   10 MHz  14 us   rows met, quiet from 11.1 us                          1072    50.3
+   steady      slow_cold  10 MHz  16 us   rows met, quiet from 10.7 us                          1155    58.8
+   steady      fast_cold  10 MHz  16 us   rows met, quiet from 8.4 us                           994     98.6
+   steady      tt         20 MHz  12 us   rows met, quiet from 5.8 us                           923     131.7
+   steady      slow_hot   20 MHz  16 us   rows met, quiet from 8.4 us                           965     89.3
+   steady      slow_cold  20 MHz  12 us   rows met, quiet from 9.6 us                           1017    113.1
+   steady      fast_cold  20 MHz  12 us   rows met, quiet from 6.8 us                           944     189.0
+   load_step   tt         10 MHz  25 us   rows met, 55.8 mV and 2.4 us, quiet from 8.0 us       1056    79.0
+   load_step   slow_hot   10 MHz  25 us   rows met, 58.3 mV and 3.8 us, quiet from 12.0 us      1045    46.9
+   load_step   slow_cold  10 MHz  25 us   rows met, 47.8 mV and 2.3 us, quiet from 8.2 us       1104    54.1
+   load_step   fast_cold  10 MHz  25 us   rows met, 47.7 mV and 1.4 us, quiet from 10.1 us      1040    106.6
+   startup     tt         10 MHz  20 us   rows met, settled in 10.4 us                          1037    68.8
+   startup     slow_hot   10 MHz  20 us   rows met, settled in 10.8 us                          1043    44.5
+   startup     slow_cold  10 MHz  20 us   rows met, settled in 10.5 us                          1125    50.9
+   startup     fast_cold  10 MHz  20 us   rows met, settled in 10.2 us                          1040    95.1
+   startup     tt         20 MHz  20 us   rows met, settled in 11.2 us                          941     120.4
+   startup     slow_hot   20 MHz  20 us   still moving 3.8 mV over the last 2 us                935     85.2
+   startup     slow_cold  20 MHz  20 us   rows met, settled in 11.4 us                          1008    96.9
+   startup     fast_cold  20 MHz  20 us   rows met, settled in 10.8 us                          948     186.6
+   ==========  =========  ======  ======  ====================================================  ======  ========
 
-   fast_cold costs about 1.5 times tt per microsecond, because its switching frequency is 14.6 MHz in
-   the 10 MHz range. The load step now comes at 14 us: at fast_cold the output still moved 1.3 mV over
-   the 2 us before 12 us, on the slow tail of the release (Loop, Slow tail at slow_cold). At slow_hot
-   the release of the precharged bench overshoots to 1.321 V, and the output still creeps 1.2 mV over
-   the 2 us before the step even at 14 us, so that corner gives no load-step figure yet.
+   The load step comes at 15 us, because at slow_hot the output is quiet only from 12.0 us, and
+   with the step at 14 us its quiet window ended 30 ns before the step. fast_cold costs 1.4 to 1.9 times tt per microsecond, because it switches at
+   14.6 MHz in the 10 MHz range and 29 MHz in the 20 MHz range (Bias, Current spread over the
+   corners). The CPU of a run also moves by 10 to 20% with the load on the machine: steady at tt in
+   the 10 MHz range took 58.0 CPU-s per microsecond in an earlier run at about the same points per period.
+
+   With the power FETs drawn as units, the damped loop and the load coming on with EN, we measured
+   the recipe again on ``steady`` at tt in the 10 MHz range (16 us, one copy of the deck each). The
+   output error is the bench's ``vout_error_mv``, which should not depend on the recipe.
+
+   =========================  ==================================  ======  ========  =================
+   Options (``method=gear``)  Result                              Points  CPU-s/us  vout_error_mv
+   =========================  ==================================  ======  ========  =================
+   ``trtol=3 chgtol=1e-16``   runs through                        1028    69.4      +0.48
+   ``trtol=5 chgtol=1e-16``   runs through (EN at 3 us)           842               +0.59
+   ``chgtol=1e-16``           runs through                        722     52.7      +1.55
+   ``trtol=3 chgtol=1e-15``   stops at 15.5 us, low-side clamp    780
+   =========================  ==================================  ======  ========  =================
+
+   The run with EN at 3 us idles 2 us longer, so its CPU per microsecond does not compare. The
+   default ``trtol`` of 7 is the cheapest, but it moves the regulated output by about 1 mV, a sixth
+   of the regulation_typical row, and a ``chgtol`` of 1e-15 brings the stops back. ``trtol=5`` looked
+   like the best trade, so we ran the steady and load-step benches with it at every corner
+   (``signoff sim signoff/nukphase.toml steady load_step startup``). ``steady`` at slow_hot stopped at
+   10.6 us (step 2.5e-21 s, a diode of the low-side clamp array), and at slow_cold its output error
+   moved from -4.09 to -5.15 mV, so the decks keep ``trtol=3``.
 
 Bulk and gate resistance of the power FETs
    The power path still collapsed (step 2.5e-21 s, trouble node ``vin``, once the source-internal node of
@@ -265,6 +291,17 @@ Temperature drift of the bias current
 Start-up device left on
    The start-up NMOS stayed partly on after the start and raised the current by 14%. A weaker pull-up
    and a stronger pull-down of its gate fixed it.
+
+Current spread over the corners
+   The bias gives 4.59 uA at tt, 3.48 at slow_hot (0.76 of tt), 3.93 at slow_cold (0.86) and 5.95 at
+   fast_cold (1.30). A core in weak inversion with rsil would follow the sheet resistance alone, 0.89
+   and 1.14 at the extremes, but the diode device runs in moderate inversion (about 4.6 uA in
+   10/10 um), so mobility adds to the spread. The ring frequency follows the current and the stage
+   capacitors, 7.0 MHz at slow_hot and 14.6 MHz at fast_cold in the 10 MHz range against 7.5 to 13 in
+   the architecture, and the fast_cold runs of the 20 MHz range cost 190 CPU-s per simulated
+   microsecond at 29 MHz. An operating-point probe with core devices four times wider (not kept) left
+   its start-up branch partly on at both cold corners (1.74 and 1.43 times its tt current), so it
+   told us nothing about the core. The bias is not changed yet.
 
 VCO pair
 --------
@@ -376,6 +413,20 @@ A 35-MOS delay line
    edge at tt, and gave 548 ns/V against about 800 at tt. It was not taken, so tcore stays above its
    budget of 130 MOS (169), while the converter as a whole is within its 360.
 
+Power path
+----------
+
+Input current with the controller off
+   The supply-order bench (``make supply-order``, tt) keeps both FETs off in every order: with VDD
+   absent or EN low the largest gate drive is 0.15 V on the high side and 0.01 V on the low side, and
+   when VDD is lost in a high-side pulse the high side is off 5.3 ns later. The two gates never
+   overlap by more than 0.31 V. The peak current through both FETs at once, 72 to 75 mA, is the
+   displacement current of the other FET's drain at each switching edge, not a shoot-through. With
+   VDD absent VIN still draws 262 uA at tt (480 uA at slow_hot, 78 uA at fast_cold, order 1), and
+   265 uA with VDD up and EN low. We take it to be the reverse current of the high-side clamp array,
+   because it falls to 32 uA with SW at 1.2 V (order 3) and rises steeply with temperature. It is
+   leakage, but far above that of the FETs, and no row of the specification bounds it.
+
 Loop
 ----
 
@@ -419,6 +470,34 @@ Slow tail at slow_cold
    a 2.1 us time constant, and only 42 degrees of margin at a 740 kHz crossover. Both come from the
    gain spread of the delay lines (Delay lines, Gain spread of VCDL2), which the corner work has to
    close.
+
+Load on the idle output
+   The steady and load-step benches had their load on from power-up. Nothing switches before the
+   release at about 1.16 us, so 150 mA took the precharged output down to about 1.0 V by then, and
+   the loop had to recover 0.2 V before it could settle. The load now comes on with EN over 100 ns and
+   the inductor starts without current. ``steady`` at tt in the 10 MHz range is then quiet from 5.9 us
+   instead of 6.7, and at slow_cold from 10.7 instead of 12.3. ``load_step`` at slow_hot, which had
+   never been quiet before its step, now gives 58.2 mV and 3.7 us (quiet from 12.0 us).
+
+Bias still settling at the release
+   After the 200 ns supply ramp of the closed-loop benches the bias needs 1.5 us at tt and 2.4 us at
+   slow_hot to come within 1% of its final current, and at slow_hot it is at 70% when EN rises at
+   1 us (``signoff sim benches/own.toml bias_settle``, all four corners; 1.2 us at slow_cold and
+   1.0 us at fast_cold). The reference ring's first periods after the release are then 17% long at
+   slow_hot, which widens the first duties. We tried EN at 3 us in ``steady``, with the bias settled,
+   and the release got worse: the first duty fell to 0.09 of a cycle at slow_hot and the output dipped
+   to 0.84 V (0.87 V at tt) before the integrator caught up, against 1.09 V with EN at 1 us. What sets
+   the length of the steady and load-step benches is the release into a charged output, which starts
+   at 0.1 to 0.2 of a cycle and has to wind up to the working duty of about 0.4 (design review 13), so
+   EN stays at 1 us.
+
+EN toggled while running
+   With EN low for 1 us at 150 mA (``make en-toggle``, tt, 10 MHz) the output falls while both FETs
+   are off, and the restart into the charged output begins at a small duty, so the output dips to
+   0.755 V before it recovers and then peaks at 1.258 V. The phase stays within 0.078 to 0.459 cycles.
+   The first reading of this run gave -0.94 cycles, because the post paired the edges by count from the
+   first release across the reset, and the delay lines still delivered one feedback edge after EN fell.
+   The post now starts the count again at each release.
 
 Slow swing at slow_hot in the 20 MHz range
    ``startup`` at slow_hot in the 20 MHz range is within 2% of its end value 12.0 us after the start of

@@ -85,14 +85,16 @@ the plan against the specification added rows 12 and 13, and a review of the fir
      - .ic on the output and the inductor does not set the integrator state, so a steady run needs tens of
        microseconds to settle.
      - medium
-     - The output starts charged, and each closed-loop bench measures only once the cycle-averaged output
-       has moved less than 1 mV over 2 us, prints that time (``quiet_us``) and fails if it never gets
-       there. Presetting the ring and delay-line nodes is not done yet (see the design notes).
+     - The output starts charged and the load comes on with EN, and each closed-loop bench measures
+       only once the cycle-averaged output has moved less than 1 mV over 2 us, prints that time
+       (``quiet_us``) and fails if it never gets there. Presetting the ring and delay-line nodes is not
+       done yet (see the design notes).
      - ``steady`` and ``load_step`` print ``quiet_us``.
    * - 11
      - The CI time had no measured basis.
      - medium
-     - Per-run budgets of 4 minutes for a closed-loop run and 20 s for a ``vco_pair`` sample.
+     - Run limits in the sign-off configuration: 40 minutes for ``steady``, 45 for ``load_step``, 60
+       for ``startup`` and 5 for a ``vco_pair`` sample or a ``bias_start`` run.
      - CI prints the analysis time of every bench run and its own wall time.
    * - 12
      - A delay line whose steered current vanishes below a common mode of 0.4 V loses a whole cycle of
@@ -174,30 +176,30 @@ the plan against the specification added rows 12 and 13, and a review of the fir
 What has been run
 -----------------
 
-The closed-loop benches run in CI with the recipe of row 14. The last CI run (``.ci/run`` on a clean
-clone, 89 minutes on 8 cores) met ``regulation_typical`` at tt (+0.41 mV), ``ripple``, ``efficiency``
-and ``controller_current`` at every corner where they apply, and the regulation, start-up and
-load-step rows at every corner of the 10 MHz range except the load step at slow_hot, where the
-output still creeps before the step. In the 20 MHz range ``steady`` met its row at tt, slow_hot and
-slow_cold and ``startup`` its rows at tt and slow_cold; at slow_hot ``startup`` still moves at the
-end of its run, and both fast_cold runs reached their limits. ``vco_pair`` (rows 3 and 4) misses the
-offset row at every corner (3 sigma 52 to 83 mV).
+The closed-loop benches run in CI with the recipe of row 14. The last whole CI run (``.ci/run`` on a
+clean clone, 89 minutes on 8 cores) was made before the load of the steady and load-step benches
+moved to EN. It met ``regulation_typical`` at tt, ``ripple``, ``efficiency`` and
+``controller_current`` at every corner where they apply, and every closed-loop row except the load
+step at slow_hot and the runs of the 20 MHz range at slow_hot (start-up) and fast_cold (steady and
+start-up, which reached their limits). ``vco_pair`` (rows 3 and 4) misses the offset row at every
+corner (3 sigma 52 to 83 mV), and its offset without mismatch is -0.30 mV at tt.
 
-Own runs (``signoff sim``, one run per core) on the same design: ``steady`` meets its rows at every
-corner of the 10 MHz range and at tt and slow_hot in the 20 MHz range; ``startup`` meets its rows at
-every corner of the 10 MHz range and at tt and slow_cold in the 20 MHz range, and at slow_hot in the
-20 MHz range it still moves 3.8 mV over the last 2 us of the run; ``load_step`` meets its rows at tt,
-slow_cold and fast_cold, and at slow_hot the output still creeps before the step (rows 2 and 10). The
-figures and the cost of each run are in the design notes (Numerical recipe). The test of row 1 reads a
-first duty of 0.21 of a cycle at tt, 0.13 at slow_hot, 0.20 at slow_cold and 0.09 at fast_cold in the
-10 MHz range, and 0.12 at tt in the 20 MHz range: at tt and slow_cold above the 0.02 to 0.2 of the fix,
-and the output rises to about 0.64 V before the loop pulls it back to the ramp. The own runs
-``make en-early``, ``make vref-drop``, ``make en-toggle``, ``make precharged`` and ``make supply-order``
-exist as decks and make targets and have not been run. ``vco_pair`` (rows 3 and 4) runs in CI on the
-schematic: its offset without mismatch is -0.30 mV at tt, and its 3-sigma offset misses the row.
-``vcdl_tau`` has been run on VCDL1 as it is now at tt, slow_cold and fast_cold in the 10 MHz range
-(row 12: from a common mode of 0 to 0.4 V its gain is 1.00 to 1.56 of its value at 0.6 V, and the
-delay at balance moves by at most 2.6%), and on VCDL2 at every corner before; ``vco_fv`` at tt and
-slow_cold; ``vcdl_hold`` on VCDL1 as it is now at tt only (a held edge within 0.08 ns of its hold
-time). The power path alone (``power`` and ``reverse`` of the own configuration) runs to its end at
-every corner in both ranges.
+Own runs (``signoff sim``, one run per core) of the benches as they are now meet the steady rows at
+every corner in both ranges, the load-step rows at every corner, and the start-up rows at every
+corner except slow_hot in the 20 MHz range, where the output still moves 3.8 mV over the last 2 us of
+the run (rows 2 and 10). The figures and the cost of each run are in the design notes (Numerical
+recipe). The test of row 1 reads a first duty of 0.21 of a cycle at tt, 0.13 at slow_hot, 0.20 at
+slow_cold and 0.09 at fast_cold in the 10 MHz range, and 0.12 at tt, 0.09 at slow_cold and 0.08 at
+fast_cold in the 20 MHz range: at tt and slow_cold above the 0.02 to 0.2 of the fix, and the output
+rises to about 0.64 V before the loop pulls it back to the ramp. ``make en-toggle`` (row 1) ran at tt:
+the restart dips the output to 0.755 V, and the phase stays within 0.078 to 0.459 cycles.
+``make supply-order`` (row 7) ran at tt: both FETs stay off in every order, and with VDD absent VIN
+draws 262 uA, the reverse current of the high-side clamp array (design notes, Power path). The own
+runs ``make en-early``, ``make vref-drop`` and ``make precharged`` wait for the guard and have not
+been run. ``vcdl_tau`` has been run on VCDL1 as it is now at tt, slow_cold and fast_cold in the 10 MHz
+range (row 12: from a common mode of 0 to 0.4 V its gain is 1.00 to 1.56 of its value at 0.6 V, and
+the delay at balance moves by at most 2.6%), on both lines at slow_hot in both ranges, and on VCDL2 at
+every corner before; ``vco_fv`` at tt and slow_cold over the input range and at fast_cold at 0.6 V;
+``vcdl_hold`` on VCDL1 as it is now at tt only (a held edge within 0.08 ns of its hold time). The power
+path alone (``power`` and ``reverse`` of the own configuration) runs to its end at every corner in
+both ranges.

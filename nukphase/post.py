@@ -6,6 +6,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from .measure import (MeasureError, crossings, cycle_averages, mean_over, pair_phases, peak_to_peak, quiet_at_end,
                       quiet_start, reached_end, read_rusage, read_table, settle_time)
 
@@ -61,20 +63,31 @@ def run_cost(folder, table, edges):
     }
 
 
-def release_time(table):
-    """First fall of the reference ring's reset RSTR: the release of the loop."""
-    rstr = table["rstr"]
+def releases(table):
+    """Stretches in which the loop runs: from each fall of the reference ring's reset RSTR to its next rise, or to the end."""
+    time, rstr = table["time"], table["rstr"]
     if rstr.max() - rstr.min() < 0.5:
         raise MeasureError(f"rstr does not switch (swing {rstr.max() - rstr.min():.3g} V)")
-    falls = crossings(table["time"], rstr, (rstr.max() + rstr.min()) / 2, rising=False)
+    level = (rstr.max() + rstr.min()) / 2
+    falls = crossings(time, rstr, level, rising=False)
+    rises = crossings(time, rstr, level)
     if len(falls) < 1:
         raise MeasureError("rstr never falls: the loop is never released")
-    return falls[0]
+    return [(fall, rises[rises > fall][0] if np.any(rises > fall) else np.inf) for fall in falls]
 
 
 def phase_figures(table):
-    """VCO phase of every period, paired by count from the first reference edge after the release, and its extremes."""
-    phase, edges = pair_phases(clock_edges(table, "ckr"), clock_edges(table, "ckd"), release_time(table))
+    """VCO phase of every period and its extremes, paired by count from the first reference edge after each release.
+
+    A reset of the rings (EN low) ends the count, and it starts again at the next release, because the delay
+    lines can still deliver an edge after the reset."""
+    reference, feedback = clock_edges(table, "ckr"), clock_edges(table, "ckd")
+    phase, edges = [], []
+    for start, stop in releases(table):
+        stretch_phase, stretch_edges = pair_phases(reference[reference < stop], feedback[feedback < stop], start)
+        phase.append(stretch_phase)
+        edges.append(stretch_edges)
+    phase, edges = np.concatenate(phase), np.concatenate(edges)
     figures = {
         "phase_min_cycles": float(phase.min()),
         "phase_max_cycles": float(phase.max()),

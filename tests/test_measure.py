@@ -346,6 +346,26 @@ def test_phases_of_a_disturbed_loop_in_either_order(tmp_path, phases):
     assert figures["vout_min_v"] == pytest.approx(1.2)
 
 
+def test_phases_start_again_after_a_reset(tmp_path):
+    """Released at 0.45 us, reset from 10 to 11 us, and one delayed edge left in the lines just after the reset."""
+    time = np.arange(0, 30e-6, 0.2e-9)
+    first = 0.5e-6 + np.arange(95) * PERIOD
+    second = 11.05e-6 + np.arange(185) * PERIOD
+    reference = np.concatenate((first, second))
+    feedback = np.concatenate((first + 0.3 * PERIOD, [10.02e-6], second + 0.4 * PERIOD))
+    ckr, ckd = np.zeros_like(time), np.zeros_like(time)
+    for edge in reference:
+        ckr += 1.2 * ((time >= edge) & (time < edge + 20e-9))
+    for edge in feedback:
+        ckd += 1.2 * ((time >= edge) & (time < edge + 20e-9))
+    rstr = 1.2 * ((time < 0.45e-6) | ((time >= 10e-6) & (time < 11e-6)))
+    closed_loop(tmp_path, "phases", {"time": time, "vout": np.full_like(time, 1.2), "ckr": ckr, "ckd": ckd, "rstr": rstr})
+    figures = post.phases(tmp_path)
+    assert figures["phase_min_cycles"] == pytest.approx(0.3, abs=0.01)
+    assert figures["phase_max_cycles"] == pytest.approx(0.4, abs=0.01)
+    assert figures["first_duty_cycles"] == pytest.approx(0.3, abs=0.01)
+
+
 def test_stress_of_the_power_fets(tmp_path):
     _, columns = steady_wave(0.0, 0.004)
     closed_loop(tmp_path, "steady", columns)

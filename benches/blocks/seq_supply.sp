@@ -64,7 +64,7 @@ VILS vssp 0 0
 XBOARD sw vout 0 board il0={0.15*running} vout0={1.2*running}
 RLOAD vout 0 8
 
-* numerical recipe of the closed-loop decks
+* plain gear, which the power path alone runs through
 .options method=gear
 .tran 1n {tstop} 0 2n uic
 .save v(ord) v(par_period) v(pg) v(ng) v(sw) v(vout) v(vdd) v(vin) v(en) i(viin) i(vihs) i(vils)

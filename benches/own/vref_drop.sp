@@ -9,9 +9,9 @@
 .param tdrop=14u tstop=24u
 .csparam tstop={tstop}
 
-XBOARD sw vout 0 board il0={iload} vout0=1.2
+XBOARD sw vout 0 board vout0=1.2
 VLOAD vout load 0
-ILOAD load 0 {iload}
+ILOAD load 0 pwl(0 0 {ten} 0 {ten+100n} {iload})
 
 .tran 2n {tstop} 0 {tmax} uic
 .save v(vout) v(xdut.ckr) v(xdut.ckd) v(xdut.rstr) v(vin) v(sw) v(xdut.pg) v(xdut.ng)

@@ -25,22 +25,23 @@ nukphase is a synchronous buck converter for IHP SG13G2 whose compensator works 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) at the typical corner (tt, VDD 1.2 V, VIN 3.3 V, 27 C) unless a corner is named. The loop was damped by raising the proportional gain (design notes, Loop). In the 10 MHz range the closed loop now runs through all three of its benches at every corner, at 45 to 100 CPU-s per simulated microsecond, and meets the steady and start-up rows at all four corners and the load-step rows at tt, slow_cold and fast_cold. At slow_hot the precharged start of the load-step bench overshoots and still creeps before the step, so that corner gives no load-step figure yet. In the 20 MHz range (85 to 120 CPU-s per microsecond at tt and the slow corners) the steady row is met at tt, slow_hot and slow_cold and the start-up rows at tt and slow_cold, while start-up at slow_hot still swings slowly at the end of its run and both fast_cold runs reach their limits in CI. The pending list holds every open row with its best figure, and the design notes hold the record of each failure.
+Every figure below comes from the schematic (no block is drawn yet) at the typical corner (tt, VDD 1.2 V, VIN 3.3 V, 27 C) unless a corner is named. The closed loop runs through its three benches at every corner in both ranges, at 45 to 107 CPU-s per simulated microsecond in the 10 MHz range and 85 to 190 in the 20 MHz range. It meets the steady, load-step and start-up rows at every corner, except start-up at slow_hot in the 20 MHz range, whose output still swings slowly at the end of its run. The steady and load-step benches start with the output charged and put their load on with EN, so each run begins with a release into a charged output, which sets their length (design notes, Loop). The pending list holds every open row with its best figure, and the design notes hold the record of each failure.
 
 | Figure | Value | Run |
 |---|---|---|
-| Output error at 150 mA (mean over a quiet 2 us, less twice the reference) | +0.41 mV (row at tt: within 6 mV) | `signoff sim signoff/nukphase.toml steady --corner tt --at fsel=0` |
-| Ripple over the same 2 us | 3.19 mV peak to peak (row: at most 10 mV) | same |
-| Efficiency and controller current | 88.2%, 0.182 mA (rows: at least 75%, at most 0.6 mA) | same |
-| Output quiet within 1 mV from | 6.7 us, the release being at 1.16 us | same |
-| Output error at slow_cold | -4.0 mV (row: within 12 mV), quiet only from 12.3 us | `signoff sim signoff/nukphase.toml steady --corner slow_cold --at fsel=0` |
-| Undershoot for the 50 to 200 mA step at VIN 3.0 V | 55.6 mV (row: at most 80 mV) | `signoff sim signoff/nukphase.toml load_step --corner tt` |
+| Output error at 150 mA (mean over a quiet 2 us, less twice the reference) | +0.48 mV (row at tt: within 6 mV) | `signoff sim signoff/nukphase.toml steady --corner tt --at fsel=0` |
+| Ripple over the same 2 us | 3.18 mV peak to peak (row: at most 10 mV) | same |
+| Efficiency and controller current | 88.3%, 0.182 mA (rows: at least 75%, at most 0.6 mA) | same |
+| Output quiet within 1 mV from | 5.9 us, the release being at 1.16 us | same |
+| Output error at slow_cold | -4.1 mV (row: within 12 mV), quiet only from 10.7 us | `signoff sim signoff/nukphase.toml steady --corner slow_cold --at fsel=0` |
+| Undershoot for the 50 to 200 mA step at VIN 3.0 V | 55.8 mV (row: at most 80 mV) | `signoff sim signoff/nukphase.toml load_step --corner tt` |
 | Recovery into 12 mV after the step | 2.4 us (row: at most 10 us) | same |
 | Start-up settling from the start of the reference ramp | 10.4 us (row: at most 20 us) | `signoff sim signoff/nukphase.toml startup --corner tt --at fsel=0` |
 | Phase difference during start-up, from the release | 0.091 to 0.386 cycles (rows: 0 to 1), first duty 0.21 | same |
 | Power path alone at a fixed duty, 150 mA | efficiency 88.4% without the controller, dead times 0.52 and 1.28 ns | `signoff sim benches/own.toml power --corner tt --at fsel=0` |
 | Bias output current, each of three | 4.59 uA (3.48 at slow_hot, 5.95 at fast_cold) | `signoff sim signoff/nukphase.toml bias_start`, all four corners |
 | Bias start-up after the 10 us supply ramp | 0 us at all four corners (row: at most 2 us) | same |
+| Bias within 1% after the 200 ns supply ramp of the closed-loop benches | 1.5 us (2.4 at slow_hot) | `signoff sim benches/own.toml bias_settle`, all four corners |
 | VCO frequency at 0.6 V, 10 MHz range | 10.03 MHz | `signoff sim signoff/nukphase.toml vco_pair --corner tt --samples 0 --at fsel=0` |
 | VCO gain and f/K_VCO, 10 MHz range | 0.904 MHz/V, 11.1 V | same |
 | Pair offset without mismatch | -0.30 mV (check: within 2 mV) | same |
