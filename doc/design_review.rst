@@ -177,12 +177,11 @@ What has been run
 -----------------
 
 The closed-loop benches run in CI with the recipe of row 14. The last whole CI run (``.ci/run`` on a
-clean clone, 89 minutes on 8 cores) was made before the load of the steady and load-step benches
-moved to EN. It met ``regulation_typical`` at tt, ``ripple``, ``efficiency`` and
-``controller_current`` at every corner where they apply, and every closed-loop row except the load
-step at slow_hot and the runs of the 20 MHz range at slow_hot (start-up) and fast_cold (steady and
-start-up, which reached their limits). ``vco_pair`` (rows 3 and 4) misses the offset row at every
-corner (3 sigma 52 to 83 mV), and its offset without mismatch is -0.30 mV at tt.
+clean clone, 98 minutes on 8 cores, rows 11 and 21) ran every closed-loop run to its end. It met
+``regulation_typical`` at tt, ``ripple``, ``efficiency`` and ``controller_current`` at every corner
+where they apply, and every closed-loop row at every corner except start-up at slow_hot in the 20 MHz
+range, whose output still moves 3.8 mV over the last 2 us. ``vco_pair`` (rows 3 and 4) misses the
+offset row at every corner (3 sigma 52 to 83 mV), and its offset without mismatch is -0.30 mV at tt.
 
 Own runs (``signoff sim``, one run per core) of the benches as they are now meet the steady rows at
 every corner in both ranges, the load-step rows at every corner, and the start-up rows at every

@@ -25,7 +25,7 @@ nukphase is a synchronous buck converter for IHP SG13G2 whose compensator works 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) at the typical corner (tt, VDD 1.2 V, VIN 3.3 V, 27 C) unless a corner is named. The closed loop runs through its three benches at every corner in both ranges, at 45 to 107 CPU-s per simulated microsecond in the 10 MHz range and 85 to 190 in the 20 MHz range. It meets the steady, load-step and start-up rows at every corner, except start-up at slow_hot in the 20 MHz range, whose output still swings slowly at the end of its run. The steady and load-step benches start with the output charged and put their load on with EN, so each run begins with a release into a charged output, which sets their length (design notes, Loop). The pending list holds every open row with its best figure, and the design notes hold the record of each failure.
+Every figure below comes from the schematic (no block is drawn yet) at the typical corner (tt, VDD 1.2 V, VIN 3.3 V, 27 C) unless a corner is named. The closed loop runs through its three benches at every corner in both ranges, at 45 to 113 CPU-s per simulated microsecond in the 10 MHz range and 85 to 190 in the 20 MHz range (own runs and the last CI run). It meets the steady, load-step and start-up rows at every corner, except start-up at slow_hot in the 20 MHz range, whose output still swings slowly at the end of its run. The steady and load-step benches start with the output charged and put their load on with EN, so each run begins with a release into a charged output, which sets their length (design notes, Loop). The pending list holds every open row with its best figure, and the design notes hold the record of each failure.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -63,7 +63,7 @@ make run      # the converter starting up at the typical corner: prints its figu
 make test     # what CI runs: unit tests, then signoff run on each configuration, the pending list and the CPU time of each bench
 ```
 
-`.ci/run` installs what is missing and then calls `make test`. The last whole CI run took 89 minutes on 8 cores (5335 s), most of it in the 20 closed-loop runs, 2 of which (both at fast_cold in the 20 MHz range) reached their limits of 40 and 45 minutes. That is inside the 90 minutes that the architecture allows but far above its 30-minute aim. `make run` takes about 20 minutes on one core.
+`.ci/run` installs what is missing and then calls `make test`. The last whole CI run took 98 minutes on 8 cores (5865 s) and ended SIGNOFF OPEN. Its 20 closed-loop runs took 570 CPU-minutes, and all of them ran to their end. The start-up at fast_cold in the 20 MHz range alone took 62 minutes and began 35 minutes into the run, so CI is above the 90 minutes that the architecture allows and far above its 30-minute aim (pending row ci-time). `make run` takes about 25 minutes on one core.
 
 ## Layout of the repository
 
