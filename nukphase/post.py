@@ -20,12 +20,12 @@ RECOVERY_BAND = 0.012
 STARTUP_BAND = 0.02
 
 
-def clock_edges(table, column):
+def clock_edges(table, column, rising=True):
     wave = table[column]
     level = (wave.max() + wave.min()) / 2
     if wave.max() - wave.min() < 0.5:
         raise MeasureError(f"{column} does not switch (swing {wave.max() - wave.min():.3g} V)")
-    return crossings(table["time"], wave, level)
+    return crossings(table["time"], wave, level, rising=rising)
 
 
 def closed_loop(folder, name, columns):
@@ -65,15 +65,11 @@ def run_cost(folder, table, edges):
 
 def releases(table):
     """Stretches in which the loop runs: from each fall of the reference ring's reset RSTR to its next rise, or to the end."""
-    time, rstr = table["time"], table["rstr"]
-    if rstr.max() - rstr.min() < 0.5:
-        raise MeasureError(f"rstr does not switch (swing {rstr.max() - rstr.min():.3g} V)")
-    level = (rstr.max() + rstr.min()) / 2
-    falls = crossings(time, rstr, level, rising=False)
-    rises = crossings(time, rstr, level)
+    falls, rises = clock_edges(table, "rstr", rising=False), clock_edges(table, "rstr")
     if len(falls) < 1:
         raise MeasureError("rstr never falls: the loop is never released")
-    return [(fall, rises[rises > fall][0] if np.any(rises > fall) else np.inf) for fall in falls]
+    ends = np.append(rises, np.inf)
+    return [(fall, ends[np.searchsorted(rises, fall, side="right")]) for fall in falls]
 
 
 def phase_figures(table):

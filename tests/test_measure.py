@@ -277,6 +277,14 @@ def test_load_step_still_moving_at_the_end_fails(tmp_path):
         post.load_step(tmp_path)
 
 
+def pulses(time, edges):
+    """A 1.2 V pulse of 20 ns at each edge."""
+    wave = np.zeros_like(time)
+    for edge in edges:
+        wave += 1.2 * ((time >= edge) & (time < edge + 20e-9))
+    return wave
+
+
 def startup_wave(phases):
     """Reference edges every 100 ns from 0.5 us and one delayed edge per period at the given phases.
 
@@ -287,12 +295,8 @@ def startup_wave(phases):
     vout = 2 * vref
     reference = 0.5e-6 + np.arange(290) * PERIOD
     feedback = reference[:len(phases)] + np.asarray(phases) * PERIOD
-    ckr = np.zeros_like(time)
-    ckd = np.zeros_like(time)
-    for edge in [0.2e-6, *reference]:
-        ckr += 1.2 * ((time >= edge) & (time < edge + 20e-9))
-    for edge in feedback:
-        ckd += 1.2 * ((time >= edge) & (time < edge + 20e-9))
+    ckr = pulses(time, [0.2e-6, *reference])
+    ckd = pulses(time, feedback)
     rstr = 1.2 * (time < 0.45e-6)
     return {"time": time, "vout": vout, "vref": vref, "ckr": ckr, "ckd": ckd, "rstr": rstr}
 
@@ -353,11 +357,7 @@ def test_phases_start_again_after_a_reset(tmp_path):
     second = 11.05e-6 + np.arange(185) * PERIOD
     reference = np.concatenate((first, second))
     feedback = np.concatenate((first + 0.3 * PERIOD, [10.02e-6], second + 0.4 * PERIOD))
-    ckr, ckd = np.zeros_like(time), np.zeros_like(time)
-    for edge in reference:
-        ckr += 1.2 * ((time >= edge) & (time < edge + 20e-9))
-    for edge in feedback:
-        ckd += 1.2 * ((time >= edge) & (time < edge + 20e-9))
+    ckr, ckd = pulses(time, reference), pulses(time, feedback)
     rstr = 1.2 * ((time < 0.45e-6) | ((time >= 10e-6) & (time < 11e-6)))
     closed_loop(tmp_path, "phases", {"time": time, "vout": np.full_like(time, 1.2), "ckr": ckr, "ckd": ckd, "rstr": rstr})
     figures = post.phases(tmp_path)
