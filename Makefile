@@ -3,15 +3,36 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test unit signoff pending cpu count run clean fv vco-hold blocks en-early vref-drop en-toggle precharged supply-order
+.PHONY: all setup build test unit signoff pending cpu count run clean fv vco-hold blocks en-early vref-drop en-toggle precharged supply-order
 
 all: test
+
+# tools and packages of the targets, installed as root where missing
+# (signoff's fault check applies the planted faults with patch)
+setup:
+	@packages=""; \
+	command -v ngspice >/dev/null || packages="$$packages ngspice"; \
+	command -v patch >/dev/null || packages="$$packages patch"; \
+	modules=""; \
+	for module in numpy matplotlib pytest; do \
+	    $(PYTHON) -c "import $$module" 2>/dev/null || modules="$$modules $$module"; \
+	done; \
+	if [ -n "$$packages$$modules" ] && [ "$$(id -u)" != 0 ]; then \
+	    echo "setup: missing$$packages$$modules; run make setup as root" >&2; exit 1; \
+	fi; \
+	if [ -n "$$packages" ]; then \
+	    apt-get update -q && \
+	    DEBIAN_FRONTEND=noninteractive apt-get install -y -q --no-install-recommends $$packages || exit 1; \
+	fi; \
+	if [ -n "$$modules" ]; then \
+	    $(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore $$modules || exit 1; \
+	fi
 
 # nothing is generated yet: the circuits are hand-written netlists
 build:
 	mkdir -p build
 
-unit:
+unit: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
@@ -26,16 +47,17 @@ count:
 	$(PYTHON) -m nukphase.count
 
 cpu:
-	@for folder in build/signoff/*/spec; do \
-	    [ -d $$folder ] && echo "== CPU of $$folder" && $(PYTHON) -m nukphase.cpu $$folder; \
-	done; true
+	@status=0; for folder in build/signoff/*/spec; do \
+	    [ -d $$folder ] || continue; \
+	    echo "== CPU of $$folder"; $(PYTHON) -m nukphase.cpu $$folder || status=1; \
+	done; exit $$status
 
-test: unit
+test: setup unit
 	@$(MAKE) --no-print-directory signoff; status=$$?; \
-	$(MAKE) --no-print-directory pending cpu; exit $$status
+	$(MAKE) --no-print-directory pending cpu || status=1; exit $$status
 
 # main job: the converter starting up at the typical corner
-run: build
+run: setup build
 	$(SIGNOFF) sim signoff/nukphase.toml startup --corner tt --at fsel=0 -j 1
 	$(PYTHON) -m nukphase.plot startup build/signoff/nukphase.sim.startup/spec build/startup.png
 

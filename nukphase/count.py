@@ -8,6 +8,10 @@ import sys
 from pathlib import Path
 
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+
+# kit devices that hold no MOS (the ESD clamps do, so they are not listed)
+NO_MOS = {"rsil", "rppd", "rhigh", "cap_cmim", "cap_rfcmim", "schottky_nbl1", "dantenna", "dpantenna",
+          "ntap1", "ptap1", "npn13g2", "npn13g2l", "npn13g2v", "pnpmpa"}
 LIMIT = 360
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -66,8 +70,10 @@ def read_subcircuits(*paths):
 def mos_count(name, subcircuits, seen=()):
     if name in MOS:
         return 1
-    if name not in subcircuits:
+    if name in NO_MOS:
         return 0
+    if name not in subcircuits:
+        raise CountError(f"no subcircuit {name}" + (f" (used in {seen[-1]})" if seen else ""))
     if name in seen:
         raise CountError(f"subcircuit {name} instantiates itself")
     return sum(mos_count(master, subcircuits, seen + (name,)) for _, master in subcircuits[name])

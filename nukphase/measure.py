@@ -10,6 +10,16 @@ class MeasureError(Exception):
     """A waveform that cannot give the figure asked for."""
 
 
+# labels of `rusage all` in ngspice 45
+RUSAGE_LABELS = (
+    ("accepted", "Accepted timepoints"),
+    ("rejected", "Rejected timepoints"),
+    ("iterations", "Transient iterations"),
+    ("cpu_s", "Transient analysis time"),
+    ("total_s", "Total analysis time (seconds)"),
+)
+
+
 def read_table(path, columns):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
     path = Path(path)
@@ -47,15 +57,14 @@ def read_table(path, columns):
 
 
 def read_rusage(path):
-    """Accepted and rejected time points and transient CPU seconds from an ngspice log with `rusage all`."""
+    """Time points, Newton iterations and CPU seconds from an ngspice log that ends with `rusage all`."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such log")
     text = path.read_text(errors="replace")
     figures = {}
-    for key, label in (("accepted", "Accepted timepoints"), ("rejected", "Rejected timepoints"),
-                       ("cpu_s", "Transient analysis time")):
-        found = re.findall(rf"^{label}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    for key, label in RUSAGE_LABELS:
+        found = re.findall(rf"^{re.escape(label)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
         if len(found) != 1:
             raise MeasureError(f"{path}: expected one line '{label} = ...', found {len(found)}")
         try:
@@ -85,24 +94,27 @@ def crossings(time, value, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def pair_phases(reference, feedback, release=None):
-    """Phase in cycles of each feedback edge after its reference edge, paired by count from the first reference edge.
+def pair_phases(reference, feedback, end, release=None):
+    """Phase in cycles of every reference period, paired by count from the first reference edge.
 
-    The k-th feedback edge at or after the first reference edge belongs to the k-th reference edge, and its
-    phase is measured in the period that starts there. A slip shows as a phase below 0 or above 1. With a
-    release time, reference edges before it are not counted: a held ring can move its output once while
-    its supply comes up, and that is not an edge of the running ring."""
+    Period k runs from reference edge k to edge k + 1, and the k-th feedback edge at or after the first
+    reference edge is its feedback edge. A slip shows as a phase below 0 or above 1. Edges after end, where
+    the known waveform stops, are not counted. A period whose feedback edge has not come by then has a phase
+    of at least (end - reference edge) / period, which is above 1, and that bound is what it gets.
+
+    With a release time, reference edges before it are not counted: a held ring can move its output once
+    while its supply comes up, and that is not an edge of the running ring."""
     reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
+    reference = reference[reference <= end]
     if release is not None:
         reference = reference[reference > release]
     if len(reference) < 2:
         raise MeasureError("fewer than two reference edges")
-    feedback = feedback[feedback >= reference[0]]
-    count = min(len(reference) - 1, len(feedback))
-    if count < 1:
-        raise MeasureError("no feedback edge after the first reference edge")
-    period = np.diff(reference[: count + 1])
-    return (feedback[:count] - reference[:count]) / period, reference[:count]
+    feedback = feedback[(feedback >= reference[0]) & (feedback <= end)]
+    starts, period = reference[:-1], np.diff(reference)
+    count = min(len(starts), len(feedback))
+    arrival = np.concatenate((feedback[:count], np.full(len(starts) - count, end)))
+    return (arrival - starts) / period, starts
 
 
 def mean_over(time, value, start, stop):

@@ -18,6 +18,7 @@ QUIET_DRIFT = 1e-3
 # bands of the rows
 RECOVERY_BAND = 0.012
 STARTUP_BAND = 0.02
+REGULATION_BAND = 0.012
 
 
 def clock_edges(table, column, rising=True):
@@ -49,7 +50,7 @@ def stress(table):
 
 
 def run_cost(folder, table, edges):
-    """Time points and CPU of the run, per switching period and per simulated microsecond."""
+    """Time points, Newton iterations and CPU of the run, per switching period and per simulated microsecond."""
     usage = read_rusage(folder / "run.log")
     simulated_us = (table["time"][-1] - table["time"][0]) * 1e6
     periods = len(edges) - 1
@@ -59,6 +60,8 @@ def run_cost(folder, table, edges):
         "points": usage["accepted"],
         "rejected": usage["rejected"],
         "points_per_period": usage["accepted"] / periods,
+        "iterations_per_period": usage["iterations"] / periods,
+        "cpu_s": usage["cpu_s"],
         "cpu_s_per_us": usage["cpu_s"] / simulated_us,
     }
 
@@ -68,19 +71,19 @@ def releases(table):
     falls, rises = clock_edges(table, "rstr", rising=False), clock_edges(table, "rstr")
     if len(falls) < 1:
         raise MeasureError("rstr never falls: the loop is never released")
-    ends = np.append(rises, np.inf)
+    ends = np.append(rises, table["time"][-1])
     return [(fall, ends[np.searchsorted(rises, fall, side="right")]) for fall in falls]
 
 
 def phase_figures(table):
-    """VCO phase of every period and its extremes, paired by count from the first reference edge after each release.
+    """VCO phase of every reference period and its extremes, paired by count from the first reference edge after each release.
 
     A reset of the rings (EN low) ends the count, and it starts again at the next release, because the delay
     lines can still deliver an edge after the reset."""
     reference, feedback = clock_edges(table, "ckr"), clock_edges(table, "ckd")
     phase, edges = [], []
     for start, stop in releases(table):
-        stretch_phase, stretch_edges = pair_phases(reference[reference < stop], feedback[feedback < stop], start)
+        stretch_phase, stretch_edges = pair_phases(reference, feedback, stop, release=start)
         phase.append(stretch_phase)
         edges.append(stretch_edges)
     phase, edges = np.concatenate(phase), np.concatenate(edges)
@@ -147,18 +150,34 @@ def load_step(folder):
 def startup(folder):
     table = closed_loop(folder, "startup", ["vout", "vref", "ckr", "ckd", "rstr"])
     time, vout, vref = table["time"], table["vout"], table["vref"]
+
+    # ramp ends, from its 10% and 90% points
     top = vref.max()
     low, high = crossings(time, vref, 0.1 * top), crossings(time, vref, 0.9 * top)
     if len(low) != 1 or len(high) != 1:
         raise MeasureError("the reference does not make one clean ramp")
-    ramp = low[0] - (high[0] - low[0]) / 8
+    ramp_start = low[0] - (high[0] - low[0]) / 8
+    ramp_end = high[0] + (high[0] - low[0]) / 8
+    if ramp_end >= time[-1]:
+        raise MeasureError(f"the run ends at {time[-1] * 1e6:.4g} us, before the reference ramp does")
+    target = 2 * float(np.interp(ramp_end, time, vref))
+
+    # The run is judged against twice the reference, never against its own last value, so an output that
+    # never rises or settles at a wrong level fails here.
     final = mean_over(time, vout, time[-1] - 1e-6, time[-1])
-    # the output must have stopped moving by the end, or the final value and the settling time are not known
+    if abs(final - target) > REGULATION_BAND:
+        raise MeasureError(f"the output ends at {final:.4f} V, more than {REGULATION_BAND * 1e3:g} mV "
+                           f"from twice the reference ({target:.4f} V)")
+    settle = settle_time(time, vout, target, STARTUP_BAND * target, ramp_start)
+
+    release = releases(table)[0][0]
+    after = time >= release
+    excursion = float((vout[after] - 2 * vref[after]).max())
     edges = clock_edges(table, "ckr")
-    ends, averages = cycle_averages(time, vout, edges)
-    quiet_at_end(ends, averages, QUIET_WINDOW, QUIET_DRIFT)
     return {
-        "settle_us": settle_time(time, vout, final, STARTUP_BAND * final, ramp) * 1e6,
+        "settle_us": settle * 1e6,
+        "vout_final_v": final,
+        "vout_excursion_mv": excursion * 1e3,
         **phase_figures(table)[2],
         **stress(table),
         **run_cost(folder, table, edges),
@@ -172,6 +191,7 @@ def phases(folder):
         **phase_figures(table)[2],
         "vout_max_v": float(table["vout"].max()),
         "vout_min_v": float(table["vout"].min()),
+        **run_cost(folder, table, clock_edges(table, "ckr")),
     }
 
 

@@ -56,14 +56,24 @@ Start-up on the 10 us reference ramp at tt in the 10 MHz range with a 50 mA load
 
 ## Setting up and running
 
-The project needs ngspice, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with NumPy and Matplotlib, and `signoff`, the sign-off tool that judges every row of the specification against the benches. Only a last line of `SIGNOFF PASS` from `signoff` means signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason.
+The project needs `signoff`, the sign-off tool that judges every row of the specification against the benches, and the IHP SG13G2 PDK under `PDK_ROOT`. Both come with the machine. Everything else is installed by `make setup`, which `make run` and `make test` call first. It installs only what is missing, and needs root when it does:
+
+| Package | From | Used by |
+|---|---|---|
+| ngspice | apt | every bench |
+| patch | apt | the fault check of `signoff`, which applies the planted faults |
+| numpy | pip | the posts, the loop model and the CPU report |
+| matplotlib | pip | the plots of `make run` |
+| pytest | pip | the unit tests |
+
+Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason.
 
 ```
 make run      # the converter starting up at the typical corner: prints its figures, writes build/startup.png
-make test     # what CI runs: unit tests, then signoff run on each configuration, the pending list and the CPU time of each bench
+make test     # what CI runs: unit tests, then signoff run on each configuration, the pending list and the cost of each bench
 ```
 
-`.ci/run` installs what is missing and then calls `make test`. The last whole CI run took 98 minutes on 8 cores (5865 s) and ended SIGNOFF OPEN. Its 20 closed-loop runs took 570 CPU-minutes, and all of them ran to their end. The start-up at fast_cold in the 20 MHz range alone took 62 minutes and began 35 minutes into the run, so CI is above the 90 minutes that the architecture allows and far above its 30-minute aim (pending row ci-time). `make run` takes about 25 minutes on one core.
+`.ci/run` installs what is missing and then calls `make test`. The last whole CI run took 98 minutes on 8 cores (5865 s) and ended SIGNOFF OPEN. Its 20 closed-loop runs took 570 CPU-minutes, and all of them ran to their end. The start-up at fast_cold in the 20 MHz range alone took 62 minutes and began 35 minutes into the run, so CI is above the 60 minutes and 360 CPU-minutes that the architecture allows and far above the 30-minute aim of the specification (pending row ci-time). `make run` takes about 25 minutes on one core.
 
 ## Layout of the repository
 
