@@ -505,6 +505,8 @@ Slow swing at slow_hot in the 20 MHz range
    average) at 12.7 us, swings back to 1.1945 V at 17.6 us and still moves 3.8 mV over the last 2 us of
    the 20 us run, so the post fails the run. The 10 MHz run at the same corner is quiet. The delay-line
    gains at slow_hot have not been measured, so the model cannot place this swing yet.
+   The start-up post has since stopped asking for a quiet end (Posts), and this run has not been
+   judged again with it.
 
 First duty after the release
    The start-up post read a first duty of 0.45 of a cycle at tt, where the release sequence was meant to
@@ -515,3 +517,29 @@ First duty after the release
    after the release, a slow first period while the ring supply charges. Released at 0.21 with the
    reference near zero, the output still rises to 0.64 V (period average) at 3.2 us before the integral
    path pulls it back to the ramp.
+
+Posts
+-----
+
+Start-up post passed an output that never rose
+   The start-up post took the mean of the last microsecond as the final value, measured settling within
+   2% of it and returned 0 when no sample was outside that band. A flat zero output then gave
+   ``settle_us = 0`` with its phases in range, and an output settling at 0.9 V passed as well. Settling
+   is now judged against twice VREF at the end of the ramp (1.2 V in the bench), and a run whose last
+   microsecond averages more than 12 mV away from that fails. The post no longer asks for a quiet end,
+   only for an output that stays inside the 2% band from the settling time on, so the start-up run can
+   be shortened. It also prints the largest excursion of VOUT above twice the instantaneous VREF after
+   the release (``vout_excursion_mv``).
+
+Stopped feedback ring passed the phase rows
+   The phases were paired over as many periods as the shorter edge list held, so a feedback ring that
+   stopped after two periods gave two good phases and nothing more. Every reference period of a released
+   stretch now gets a phase. A period whose feedback edge has not come by the end of the stretch gets
+   (end of the stretch - reference edge) / period, which is above 1, so such a run fails the phase row.
+
+Missing block counted as zero MOS
+   ``nukphase.count`` gave 0 for a subcircuit it did not know, so the budget test passed without
+   circuits/tcore.spice. An unknown master now fails, except the kit devices that hold no MOS (resistors,
+   capacitors, diodes, bipolars and taps). In the same way ``nukphase.cpu`` dropped a log without its
+   analysis time. It now fails on any run without its ``rusage all`` figures, and prints accepted points
+   and Newton iterations beside the CPU seconds of each bench.

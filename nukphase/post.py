@@ -162,8 +162,8 @@ def startup(folder):
         raise MeasureError(f"the run ends at {time[-1] * 1e6:.4g} us, before the reference ramp does")
     target = 2 * float(np.interp(ramp_end, time, vref))
 
-    # The run is judged against twice the reference, never against its own last value, so an output that
-    # never rises or settles at a wrong level fails here.
+    # Judged against twice the reference rather than the run's own last value, so that an output that never
+    # rises or settles at a wrong level fails.
     final = mean_over(time, vout, time[-1] - 1e-6, time[-1])
     if abs(final - target) > REGULATION_BAND:
         raise MeasureError(f"the output ends at {final:.4f} V, more than {REGULATION_BAND * 1e3:g} mV "
