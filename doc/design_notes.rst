@@ -531,6 +531,14 @@ Start-up post passed an output that never rose
    be shortened. It also prints the largest excursion of VOUT above twice the instantaneous VREF after
    the release (``vout_excursion_mv``).
 
+   On the 20 us ``startup`` at tt in the 10 MHz range (``signoff sim signoff/nukphase.toml startup
+   --corner tt --at fsel=0``) the new post gives 10.42 us of settling (the old one 10.42 too), phases of
+   0.091 to 0.386 cycles, a first duty of 0.211 and a final mean of 1.2000 V. The excursion is 484 mV,
+   with VOUT at 0.639 V at 2.80 us while twice VREF is 0.155 V. The run took 191782 accepted and
+   83575 rejected points and 886811 Newton iterations, 1037 points and 4794 iterations per switching
+   period, and 3246 CPU-s with about seven other runs on the machine. The same waveform cut at 15 us
+   gives the same settling time and a final mean of 1.2025 V.
+
 Stopped feedback ring passed the phase rows
    The phases were paired over as many periods as the shorter edge list held, so a feedback ring that
    stopped after two periods gave two good phases and nothing more. Every reference period of a released

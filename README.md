@@ -73,7 +73,7 @@ make run      # the converter starting up at the typical corner: prints its figu
 make test     # what CI runs: unit tests, then signoff run on each configuration, the pending list and the cost of each bench
 ```
 
-`.ci/run` installs what is missing and then calls `make test`. The last whole CI run took 98 minutes on 8 cores (5865 s) and ended SIGNOFF OPEN. Its 20 closed-loop runs took 570 CPU-minutes, and all of them ran to their end. The start-up at fast_cold in the 20 MHz range alone took 62 minutes and began 35 minutes into the run, so CI is above the 60 minutes and 360 CPU-minutes that the architecture allows and far above the 30-minute aim of the specification (pending row ci-time). `make run` takes about 25 minutes on one core.
+`.ci/run` installs what is missing and then calls `make test`. The last whole CI run took 98 minutes on 8 cores (5865 s) and ended SIGNOFF OPEN. Its 20 closed-loop runs took 570 CPU-minutes, and all of them ran to their end. The start-up at fast_cold in the 20 MHz range alone took 62 minutes and began 35 minutes into the run, so CI is above the 60 minutes and 360 CPU-minutes that the architecture allows and far above the 30-minute aim of the specification (pending row ci-time). `make run` took 54 CPU-minutes with about seven other runs on the 8-core machine.
 
 ## Layout of the repository
 
