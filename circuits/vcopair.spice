@@ -15,7 +15,7 @@ CW1 dout VSS 1f
 * IBV diode, copied twice into the PMOS reference, 2.5 times that with RANGE
 XMI IBV IBV VSS VSS sg13_lv_nmos w=2u l=8u
 XMA vbp IBV VSS VSS sg13_lv_nmos w=4u l=8u ng=2
-XMB rb IBV VSS VSS sg13_lv_nmos w=6u l=8u ng=3
+XMB rb IBV VSS VSS sg13_lv_nmos w=6.2u l=8u ng=3
 XMS vbp RANGE rb VSS sg13_lv_nmos w=2u l=0.5u
 XMP vbp vbp VDD VDD sg13_lv_pmos w=42u l=7u ng=21
 XIR rangeb RANGE VDD VSS sg13g2_inv_1

@@ -17,10 +17,9 @@ VRANGE range 0 {fsel*vdd}
 VHOLD hold 0 0
 VSTRETCH stretch 0 {stretch}
 
-* Bias currents as the bias block delivers them at each corner, picked by supply and
-* temperature because the corner passes no name.
-BIB1 vdd1 ib1 I={vdd > 1.23 ? 5.9u : vdd < 1.17 ? (temper > 27 ? 3.5u : 3.9u) : 4.6u}
-BIB2 vdd2 ib2 I={vdd > 1.23 ? 5.9u : vdd < 1.17 ? (temper > 27 ? 3.5u : 3.9u) : 4.6u}
+* bias block, its IBV output on a load like the VCO pair's diode
+XB vdd 0 ibv ib1 ib2 bias
+XLV ibv ibv 0 0 sg13_lv_nmos w=2u l=8u
 
 * Reference and controls through source impedances like the divider (10 kohm) and
 * the HPF resistor (4 kohm). The control sits on the reference plus a differential
