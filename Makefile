@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test unit signoff pending cpu count run clean fv vco-hold blocks en-early vref-drop en-toggle precharged supply-order
+.PHONY: all build test unit signoff pending cpu count run clean fv vco-hold blocks en-early vref-drop en-toggle en-glitch precharged supply-order
 
 all: test
 
@@ -42,13 +42,16 @@ run: build
 # own runs outside CI, one thread each
 OWN := $(SIGNOFF) sim benches/own.toml
 
+CORNERS := tt slow_hot slow_cold fast_cold
+CROSSED := sf fs hot_vdd_high hot_vdd_low
+
 fv: build
-	for corner in tt slow_cold; do for level in 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7; do \
-	    $(OWN) vco_fv --corner $$corner --at vctl=$$level --at fsel=0 -j 1 || exit 1; done; done
+	for corner in $(CORNERS) $(CROSSED); do for range in 0 1; do for level in 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7; do \
+	    $(OWN) vco_fv --corner $$corner --at vctl=$$level --at fsel=$$range -j 1 || exit 1; done; done; done
 	# VCDL2 takes about a whole 100 ns period at the slow corners, so its clock is stretched there
-	for range in 0 1; do \
-	    $(OWN) vcdl_tau --corner tt --at fsel=$$range -j 1 || exit 1; \
-	    $(OWN) vcdl_tau --corner slow_cold --at fsel=$$range --at stretch=2 -j 1 || exit 1; done
+	for corner in $(CORNERS) $(CROSSED); do for range in 0 1; do \
+	    case $$corner in slow_*) stretch=2;; *) stretch=1;; esac; \
+	    $(OWN) vcdl_tau --corner $$corner --at fsel=$$range --at stretch=$$stretch -j 1 || exit 1; done; done
 
 vco-hold: build
 	for corner in tt slow_cold fast_cold; do \
@@ -62,6 +65,10 @@ blocks: build
 
 en-early vref-drop en-toggle precharged: build
 	$(OWN) $(subst -,_,$@) --corner tt --at fsel=0 -j 1
+
+# EN lows of 20, 40, 60 and 120 ns while running, each followed by a restart
+en-glitch: build
+	for corner in tt slow_cold; do $(OWN) en_glitch --corner $$corner --at fsel=0 -j 1 || exit 1; done
 
 supply-order: build
 	for order in 1 2 3 4 5; do $(OWN) supply_order --corner tt --at order=$$order -j 1 || exit 1; done

@@ -2,24 +2,24 @@
 
 .subckt seq EN CKD Q RSTR RSTF ARM LSEN VDD VSS
 
-* Enable filter. An EN low discharges enrc through XMEF in about 5 ns, and EN recharges it
-* through XREC in about 300 ns, so RSTF stays high for at least 220 ns after any EN low that
-* passes. That holds FVCO until both delay lines have emptied (136 ns at slow_cold), and the
-* release that follows never sees an edge launched before it.
-XMEP enb EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMEN enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMEF ef enb VSS VSS sg13_lv_nmos w=2u l=0.13u
-XREF enrc ef VSS rppd w=0.5u l=9.2u
-XREC EN enrc VSS rppd w=0.5u l=577u
-XCE enrc VSS cap_cmim w=26u l=26u
-
-* Schmitt trigger, RSTF = not(enrc)
+* enable filter, 5 ns RC into an inverting Schmitt trigger, RSTF = not(EN)
+XRE EN enrc VSS rppd w=0.5u l=38u
+XCE enrc VSS cap_cmim w=13u l=13u
 XMSN1 sn enrc VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 XMSN2 RSTF enrc sn VSS sg13_lv_nmos w=0.5u l=0.5u
 XMSN3 sn RSTF VDD VSS sg13_lv_nmos w=0.3u l=0.13u
 XMSP1 sp enrc VDD VDD sg13_lv_pmos w=1u l=0.5u
 XMSP2 RSTF enrc sp VDD sg13_lv_pmos w=1u l=0.5u
 XMSP3 sp RSTF VSS VDD sg13_lv_pmos w=0.5u l=0.13u
+
+* Restart hold. Each RSTF rise kicks tmr up through XCT, and XMH then holds enrc low until
+* tmr has decayed below its threshold, about 280 ns later. So every EN low that passes the
+* filter keeps FVCO reset until both delay lines have emptied (136 ns at slow_cold), and the
+* release that follows never sees an edge launched before it. After a long EN low the hold
+* has run out, so the normal release is not delayed.
+XCT RSTF tmr cap_cmim w=11.5u l=11.5u
+XRT tmr VSS VSS rhigh w=0.5u l=765u
+XMH enrc tmr VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * CKD seen low since the release. The node floats for at most half a period, while CKD is high.
 XMAP1 ap CKD VDD VDD sg13_lv_pmos w=0.5u l=0.13u
@@ -57,8 +57,7 @@ CW5 ls VSS 1f
 CW6 lsenb VSS 1f
 CW7 sn VSS 1f
 CW8 sp VSS 1f
-CW13 enb VSS 1f
-CW14 ef VSS 1f
+CW13 tmr VSS 1f
 CW9 RSTF VSS 2f
 CW10 RSTR VSS 2f
 CW11 ARM VSS 2f

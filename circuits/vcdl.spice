@@ -1,7 +1,9 @@
 * vcdl parameters itail ifix ldeg cside: VCDL1 itail=1.5 ifix=2 ldeg=20u cside=6.5u (RANGE tied low), VCDL2 itail=1.5 ifix=1.25 ldeg=0.5u cside=10u
 
-* Junction areas are left to the kit MOS subcircuits. Mirrors use 2 um fingers
-* because the models give a current per width that grows with the finger width.
+* Junction areas are left to the kit MOS subcircuits. The models give a current per width
+* that grows with the finger width, so mirrors use 2 um fingers. The exceptions are the line
+* diode XMPL with its tail copy XMTP (0.46 um fingers) and the nline diode XMNL with the
+* stage sinks (1 um). The stage sources (2 um) copy XMPL at a ratio set by simulation.
 .subckt vcdl VDD VSS IN OUT CTRL VREF IB RANGE HOLD itail=1.5 ifix=1.25 ldeg=0.5u cside=10u
 
 * bias diode, one half dropped at RANGE = 1
@@ -44,7 +46,7 @@ XMPM pref pz VSS VSS sg13_lv_nmos w=14u l=2u ng=7
 XMF pline IB VSS VSS sg13_lv_nmos w={8e-6*ifix} l=1u ng={4*ifix}
 XMQR pref pref VDD VDD sg13_lv_pmos w=4u l=1u ng=2
 XMQS pline pref VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-* with XMTP, sets the stage current (7.8 and 71 ns at tt)
+* with XMTP, sets the stage current
 XMPL pline pline VDD VDD sg13_lv_pmos w=0.46u l=0.5u
 XMPN nline pline VDD VDD sg13_lv_pmos w=2u l=0.5u
 XMNL nline nline VSS VSS sg13_lv_nmos w=1u l=0.5u

@@ -301,7 +301,42 @@ Current spread over the corners
    the architecture, and the fast_cold runs of the 20 MHz range cost 190 CPU-s per simulated
    microsecond at 29 MHz. An operating-point probe with core devices four times wider (not kept) left
    its start-up branch partly on at both cold corners (1.74 and 1.43 times its tt current), so it
-   told us nothing about the core. The bias is not changed yet.
+   told us nothing about the core. The constant-gm core was then replaced (Swing-replica bias).
+
+Swing-replica bias
+   With an ideal current the ring frequency follows I/(C v_s) closely, and v_s stays within 0.686 to
+   0.713 V over the four corners, so the spread left was the current's. The bias now copies the source
+   level of a narrow replica of the ring's pull-up PMOS (gate at ground) onto an rppd with a
+   five-transistor amplifier, and the ring current follows v_s/R. The terms of the spread, slow_hot
+   and fast_cold against tt in the 10 MHz range: rppd 1.11 and 0.89, MIM 1.10 and 0.90, the replica
+   against the ring swing about 1.01 and 0.99. With R and C alone the window of 8 to 12.5 MHz would
+   be met only for a tt frequency between 9.86 and 9.94 MHz, so the replica had to track within a
+   few per cent.
+
+   The first cut had the replica bulk at VDD, as in the ring, and spread 7.91 to 12.31 MHz (1.556).
+   The replica then lost threshold at VDD 1.14 V that the ring did not, because its source sits
+   higher than the ring's average. Replica widths of 0.3 to 2 um with the bulk at VDD gave 1.556 to
+   1.599, and rhigh in series with the replica gave 1.69. With the bulk tied to the source the
+   spread is 1.46 in the 10 MHz range and 1.52 in the 20 MHz range (table below). The range mirror
+   in the pair was raised from 3 to 3.1 units to centre the 20 MHz range, whose ring supply sits
+   near 0.86 V at slow_hot and leaves the fixed-current source little headroom.
+
+   The amplifier's loads run at the mirror's current density, so its output rests where the mirror
+   gates need it. With 2 um loads the replica and resistor nodes differed by 15 to 70 mV. The
+   start-up kick pulls the mirror gates down into the replica diode while the resistor carries no
+   current. It needed a pull-up of 0.15/5 um, because at 0.15/20 um the core started only after the
+   end of the 10 us ramp. ``bias_start`` gives 0 us at all four corners (4.59, 4.39, 4.44 and
+   4.66 uA at tt, slow_hot, slow_cold and fast_cold), and with the start-up branch removed the core
+   stays below 0.01 uA at all four.
+
+Operating point with the replica bias
+   ``vco_pair`` at slow_cold in the 20 MHz range found no operating point for its second run (FB
+   20 mV up): gmin and source stepping failed and the transient operating point did not finish
+   within the bench's 5 minutes. The other seven runs passed, some after dynamic gmin stepping. A
+   weak tail from VDD in the amplifier cured the operating point, but then the core started
+   without its kick at three corners, so the start-up fault would no longer have been caught, and
+   a trickle PMOS into the replica put slow_hot into a wrong state at 7.4 uA. Neither was kept, and
+   the case is open.
 
 VCO pair
 --------
@@ -505,6 +540,36 @@ Slow swing at slow_hot in the 20 MHz range
    average) at 12.7 us, swings back to 1.1945 V at 17.6 us and still moves 3.8 mV over the last 2 us of
    the 20 us run, so the post fails the run. The 10 MHz run at the same corner is quiet. The delay-line
    gains at slow_hot have not been measured, so the model cannot place this swing yet.
+
+Short EN lows
+   By reading, an EN low shorter than the delay-line latency (about 93 ns at tt, 136 at slow_cold)
+   left an edge in the lines, and seq armed the RVCO release as soon as CKD was low after RSTF fell,
+   so that stale edge could release RVCO early. Every RSTF rise now kicks a timer node through
+   0.2 pF, and while the node decays through 1.3 Mohm of rhigh an NMOS holds the filter node low,
+   so FVCO stays reset for about 250 ns after any EN low that passes the filter. The lines empty
+   in that time, and the release is the normal one. After a long EN low the timer has run out,
+   so the first release after power-up comes as before.
+
+   A first version recharged the filter node itself through 300 kohm, which held RSTF for 277 ns
+   after every EN rise, the first one included. ``steady`` at tt then stopped at 1.27 us with the
+   step at 2.5e-21 s in the low-side Schottky array, while the power stage was still idle and SW
+   floated at the output voltage. The same run with the old filter passed 3 us, so we kept the
+   release time of the first EN rise and moved the hold to the EN fall.
+
+   The controller alone (the deck of ``ctrl`` with EN low from 3 us, FB at VREF, own runs) gives:
+
+   =================  =========  ============  ===================  ===================
+   Corner, EN low     RSTF high  Line latency  First duty, release  First duty, restart
+   =================  =========  ============  ===================  ===================
+   tt, 20 ns          179 ns     92 ns         0.063                0.057
+   slow_cold, 20 ns   235 ns     122 ns        0.054                0.043
+   slow_cold, 120 ns  167 ns     122 ns        0.054                0.043
+   fast_cold, 20 ns   286 ns     80 ns         0.050                0.046
+   =================  =========  ============  ===================  ===================
+
+   The slow_cold 120 ns row and the tt row were run with a 0.48 mm timer resistor and a 1 um hold
+   device, before both were raised to their present 0.77 mm and 2 um. In every run the CKD edge
+   that released RVCO was launched by FVCO after the release.
 
 First duty after the release
    The start-up post read a first duty of 0.45 of a cycle at tt, where the release sequence was meant to

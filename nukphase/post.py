@@ -168,8 +168,14 @@ def startup(folder):
 def phases(folder):
     """Phase extremes and output peak of an own run that disturbs the loop (EN, VREF or a charged output)."""
     table = closed_loop(folder, "phases", ["vout", "ckr", "ckd", "rstr"])
+    reference, feedback = clock_edges(table, "ckr"), clock_edges(table, "ckd")
+    restarts = {}
+    for number, (start, stop) in enumerate(releases(table)[1:], start=1):
+        phase, _ = pair_phases(reference[reference < stop], feedback[feedback < stop], start)
+        restarts[f"restart{number}_first_duty_cycles"] = float(phase[0])
     return {
         **phase_figures(table)[2],
+        **restarts,
         "vout_max_v": float(table["vout"].max()),
         "vout_min_v": float(table["vout"].min()),
     }

@@ -405,3 +405,18 @@ def test_a_log_without_its_time_points_fails(tmp_path):
     (tmp_path / "run.log").write_text(RUSAGE.replace("Accepted", "Counted"))
     with pytest.raises(MeasureError, match="Accepted timepoints"):
         post.steady(tmp_path)
+
+
+def test_phases_give_the_first_duty_of_each_restart(tmp_path):
+    time = np.arange(0, 12e-6, 0.2e-9)
+    first = 0.5e-6 + np.arange(40) * PERIOD
+    second = 6.0e-6 + np.arange(50) * PERIOD
+    feedback = np.concatenate((first + 0.1 * PERIOD, second + np.where(np.arange(50) == 0, 0.07, 0.3) * PERIOD))
+    rstr = 1.2 * ((time < 0.45e-6) | ((time > 5.0e-6) & (time < 5.95e-6)))
+    columns = {"time": time, "vout": np.full_like(time, 1.2), "ckr": pulses(time, [*first, *second]),
+               "ckd": pulses(time, feedback), "rstr": rstr}
+    closed_loop(tmp_path, "phases", columns)
+    figures = post.phases(tmp_path)
+    assert figures["first_duty_cycles"] == pytest.approx(0.1, abs=0.01)
+    assert figures["restart1_first_duty_cycles"] == pytest.approx(0.07, abs=0.01)
+    assert "restart2_first_duty_cycles" not in figures
