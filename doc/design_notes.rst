@@ -314,8 +314,8 @@ Swing-replica bias
    few per cent.
 
    The first cut had the replica bulk at VDD, as in the ring, and spread 7.91 to 12.31 MHz (1.556).
-   The replica then lost threshold at VDD 1.14 V that the ring did not, because its source sits
-   higher than the ring's average. Replica widths of 0.3 to 2 um with the bulk at VDD gave 1.556 to
+   Its body effect then followed VDD more than the ring's swing did, so the current fell at VDD
+   1.14 V and rose at 1.26 V. Replica widths of 0.3 to 2 um with the bulk at VDD gave 1.556 to
    1.599, and rhigh in series with the replica gave 1.69. With the bulk tied to the source the
    spread is 1.46 in the 10 MHz range and 1.52 in the 20 MHz range (table below). The range mirror
    in the pair was raised from 3 to 3.1 units to centre the 20 MHz range, whose ring supply sits
@@ -328,6 +328,35 @@ Swing-replica bias
    end of the 10 us ramp. ``bias_start`` gives 0 us at all four corners (4.59, 4.39, 4.44 and
    4.66 uA at tt, slow_hot, slow_cold and fast_cold), and with the start-up branch removed the core
    stays below 0.01 uA at all four.
+
+Frequency and VCO gain over the corners
+   The table gives f in MHz, K_VCO in MHz/V and f/K_VCO in V at 0.6 V, from ``signoff sim
+   signoff/nukphase.toml vco_pair --samples 0 --at fsel=0,1`` at the four locked corners and
+   ``signoff sim benches/own.toml vco_fv --at vctl=0.6 --at fsel=0,1`` at the crossed ones (sf and
+   fs at 27 C, hot_vdd_high and hot_vdd_low at 85 C and VIN 3.6 V, typical resistors and
+   capacitors). The two 20 MHz runs without a figure found no operating point for their second run
+   (Operating point with the replica bias). A probe of the same pair with node sets on the bias
+   gave 17.25 MHz at slow_cold and 20.80 MHz at fs.
+
+   ============  =========  =====  =======  =========  =====  =======
+   Corner        f, 10 MHz  K_VCO  f/K_VCO  f, 20 MHz  K_VCO  f/K_VCO
+   ============  =========  =====  =======  =========  =====  =======
+   tt            10.03      0.908  11.05    20.23      1.755  11.52
+   slow_hot      8.32       0.717  11.60    16.24      1.143  14.21
+   slow_cold     8.29       0.761  10.88    no figure
+   fast_cold     12.10      1.176  10.29    24.76      2.468  10.03
+   sf            9.71       0.910  10.67    19.53      1.773  11.02
+   fs            10.29      0.898  11.47    no figure
+   hot_vdd_high  9.97       0.859  11.60    19.67      1.621  12.13
+   hot_vdd_low   10.08      0.884  11.39    19.62      1.529  12.83
+   ============  =========  =====  =======  =========  =====  =======
+
+   The frequency is within 8 to 12.5 MHz and 16 to 25 MHz wherever it was measured, with 4% of room
+   at slow_cold and 3% at fast_cold in the 10 MHz range but only 1.5% at slow_hot and 1% at
+   fast_cold in the 20 MHz range. The gain follows 1/(R C) as the frequency does, because the input
+   resistors are rppd too, so f/K_VCO holds within 10.0 to 12.8 V except at slow_hot in the 20 MHz
+   range (14.2 V). K_VCO itself spreads 1.64 times in the 10 MHz range (fast_cold 30% above tt) and
+   2.16 times in the 20 MHz range, outside the loop budget of 25% either way.
 
 Operating point with the replica bias
    ``vco_pair`` at slow_cold in the 20 MHz range found no operating point for its second run (FB
@@ -441,6 +470,29 @@ VCDL2 about one period long at the slow corners
    loses edges and ``vcdl_tau`` reads nonsense there (19519 ns/V). ``make fv`` stretches the clock to
    200 ns at slow_cold. In the loop the period at those corners is about 133 ns, which leaves little
    room.
+
+Delay lines on the replica bias
+   ``vcdl_tau`` now takes its currents from the bias block instead of fixed sources per corner. In
+   the 10 MHz range at a common mode of 0.6 V (``signoff sim benches/own.toml vcdl_tau --at fsel=0``,
+   stretch=2 at the slow corners) the lines give the delays and gains below. The last column is
+   the averaged loop model at 150 mA with the same gains, the VCO figures of the pair and an HPF
+   time constant scaled from 40 ns by rsil and the MIM at each corner (``python3 -m
+   nukphase.loopmodel``): crossover, margin and the damping of the closed-loop pair.
+
+   =========  =======  ========  =======  =========  =============  =======================
+   Corner     VCDL1    K_VCDL1   VCDL2    K_VCDL2    Both / period  Model
+   =========  =======  ========  =======  =========  =============  =======================
+   tt         21.6 ns  114 ns/V  71.0 ns  801 ns/V   0.93           447 kHz, 60.8 deg, 0.65
+   slow_hot   26.8 ns  118 ns/V  85.9 ns  810 ns/V   0.94           473 kHz, 64.0 deg, 0.86
+   slow_cold  29.1 ns  180 ns/V  94.3 ns  1272 ns/V  1.02           509 kHz, 54.7 deg, 0.70
+   fast_cold  18.4 ns  124 ns/V  62.7 ns  920 ns/V   0.98           465 kHz, 48.1 deg, 0.43
+   =========  =======  ========  =======  =========  =============  =======================
+
+   The delays now follow the period, so the two lines take 0.93 to 1.02 of it at every corner,
+   but that is still far above the 0.7 of the budget. The gains stay within 15% of tt at slow_hot
+   and fast_cold, but at slow_cold both rise by 58%, because the input pairs run in weak
+   inversion and their gm/I grows in the cold. The model keeps at least 48 degrees and a damping of
+   0.43 at every corner, with a real pole at 73 kHz at slow_cold.
 
 A 35-MOS delay line
    A rewrite with seven stages that starve only their falling edge brought each line to 35 MOS, but

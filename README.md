@@ -39,16 +39,16 @@ Every figure below comes from the schematic (no block is drawn yet) at the typic
 | Start-up settling from the start of the reference ramp | 10.4 us (row: at most 20 us) | `signoff sim signoff/nukphase.toml startup --corner tt --at fsel=0` |
 | Phase difference during start-up, from the release | 0.091 to 0.386 cycles (rows: 0 to 1), first duty 0.21 | same |
 | Power path alone at a fixed duty, 150 mA | efficiency 88.4% without the controller, dead times 0.52 and 1.28 ns | `signoff sim benches/own.toml power --corner tt --at fsel=0` |
-| Bias output current, each of three | 4.59 uA (3.48 at slow_hot, 5.95 at fast_cold) | `signoff sim signoff/nukphase.toml bias_start`, all four corners |
+| Bias output current, each of three | 4.59 uA (4.39 at slow_hot, 4.44 at slow_cold, 4.66 at fast_cold) | `signoff sim signoff/nukphase.toml bias_start`, all four corners |
 | Bias start-up after the 10 us supply ramp | 0 us at all four corners (row: at most 2 us) | same |
-| Bias within 1% after the 200 ns supply ramp of the closed-loop benches | 1.5 us (2.4 at slow_hot) | `signoff sim benches/own.toml bias_settle`, all four corners |
-| VCO frequency at 0.6 V, 10 MHz range | 10.03 MHz | `signoff sim signoff/nukphase.toml vco_pair --corner tt --samples 0 --at fsel=0` |
-| VCO gain and f/K_VCO, 10 MHz range | 0.904 MHz/V, 11.1 V | same |
-| Pair offset without mismatch | -0.30 mV (check: within 2 mV) | same |
+| Bias within 1% after the 200 ns supply ramp of the closed-loop benches | 0.44 us (0.87 at slow_hot) | `signoff sim benches/own.toml bias_settle`, all four corners |
+| VCO frequency at 0.6 V | 10.03 MHz (8.29 to 12.10 over the four corners), 20.23 MHz in the 20 MHz range (16.24 to 24.76 where measured) | `signoff sim signoff/nukphase.toml vco_pair --samples 0 --at fsel=0,1`, all four corners |
+| VCO gain and f/K_VCO, 10 MHz range | 0.908 MHz/V, 11.05 V | `signoff sim signoff/nukphase.toml vco_pair --corner tt --samples 0 --at fsel=0` |
+| Pair offset without mismatch | 0.09 mV (check: within 2 mV) | same |
 | Output offset from 25 mismatch samples | sigma about 30 mV in both ranges (row: 24 mV at 3 sigma, unmet) | `signoff sim signoff/nukphase.toml vco_pair` |
-| VCDL1 delay and gain | 21.7 ns, 115 ns/V | `signoff sim benches/own.toml vcdl_tau --corner tt --at fsel=0` |
-| VCDL2 delay and gain | 71.3 ns, 806 ns/V | same |
-| Loop model with the tt block gains, 10 MHz, 150 mA | crossover 450 kHz, 61 degrees; closed-loop pair at 389 kHz, damping 0.66 | `python3 -m nukphase.loopmodel k_vcdl1=115 tau1=21.7` |
+| VCDL1 delay and gain | 21.6 ns, 114 ns/V | `signoff sim benches/own.toml vcdl_tau --corner tt --at fsel=0` |
+| VCDL2 delay and gain | 71.0 ns, 801 ns/V | same |
+| Loop model with the tt block gains, 10 MHz, 150 mA | crossover 447 kHz, 61 degrees; closed-loop pair at 387 kHz, damping 0.65 | `python3 -m nukphase.loopmodel k_vco=0.908 k_vcdl1=114 tau1=21.6 k_vcdl2=801 tau2=71.0 f_sw=10.03` |
 
 ![Start-up at tt in the 10 MHz range](doc/startup_tt.png)
 
