@@ -593,6 +593,15 @@ Slow swing at slow_hot in the 20 MHz range
    the 20 us run, so the post fails the run. The 10 MHz run at the same corner is quiet. The delay-line
    gains at slow_hot have not been measured, so the model cannot place this swing yet.
 
+Slower release into a charged output
+   With the first duty near 0.06 instead of 0.1 to 0.2, ``steady`` at tt in the 10 MHz range
+   (``signoff sim signoff/nukphase.toml steady --corner tt --at fsel=0``) dips to 0.985 V at
+   2.16 us and is quiet only from 9.7 us (5.9 before), because the integral path has further to
+   wind up to the working duty of about 0.4. Its rows hold: +0.01 mV, 3.29 mV of ripple, 88.2% and
+   0.185 mA, at 10.04 MHz. The run took 1029 accepted points per period with 58511 rejected, and
+   617256 Newton iterations in all, about 4800 a period against about 4400 before and the 3000 of
+   the budget (2217 CPU-s with seven other runs on the machine).
+
 Short EN lows
    By reading, an EN low shorter than the delay-line latency (about 93 ns at tt, 136 at slow_cold)
    left an edge in the lines, and seq armed the RVCO release as soon as CKD was low after RSTF fell,
