@@ -641,3 +641,14 @@ First duty after the release
    after the release, a slow first period while the ring supply charges. Released at 0.21 with the
    reference near zero, the output still rises to 0.64 V (period average) at 3.2 us before the integral
    path pulls it back to the ramp.
+
+   With the replica bias (the bias settles within 1% in 0.44 us at tt, against 1.5 us) the controller
+   alone with FB at VREF releases at 0.050 to 0.063 of a cycle (Short EN lows). ``startup`` at tt in
+   the 10 MHz range (``signoff sim signoff/nukphase.toml startup --corner tt --at fsel=0``) still
+   gives 0.116, with both inputs near 0 V. The first CKR edge comes 112.9 ns after the release, 0.996
+   of the reference period there (113.4 ns), but the feedback ring's second period after its own
+   release is 126.3 ns, before it falls to 114.7 and 109.7 ns. So the first duty now rests on how
+   fast the feedback ring settles after its reset, not on the reference ring. The output rises to
+   0.304 V at 2.56 us while twice VREF is 0.128 V (0.64 V at 3.2 us before). Settling is 10.35 us and
+   the phase stays within 0.074 to 0.387 cycles. The run took 1040 accepted points per period with
+   84414 rejected, and 898045 Newton iterations.
