@@ -29,15 +29,15 @@ Every figure below comes from the schematic (no block is drawn yet) at the typic
 
 | Figure | Value | Run |
 |---|---|---|
-| Output error at 150 mA (mean over a quiet 2 us, less twice the reference) | +0.48 mV (row at tt: within 6 mV) | `signoff sim signoff/nukphase.toml steady --corner tt --at fsel=0` |
-| Ripple over the same 2 us | 3.18 mV peak to peak (row: at most 10 mV) | same |
-| Efficiency and controller current | 88.3%, 0.182 mA (rows: at least 75%, at most 0.6 mA) | same |
-| Output quiet within 1 mV from | 5.9 us, the release being at 1.16 us | same |
+| Output error at 150 mA (mean over a quiet 2 us, less twice the reference) | +0.01 mV (row at tt: within 6 mV) | `signoff sim signoff/nukphase.toml steady --corner tt --at fsel=0` |
+| Ripple over the same 2 us | 3.29 mV peak to peak (row: at most 10 mV) | same |
+| Efficiency and controller current | 88.2%, 0.185 mA (rows: at least 75%, at most 0.6 mA) | same |
+| Output quiet within 1 mV from | 9.7 us, the release being near 1.12 us | same |
 | Output error at slow_cold | -4.1 mV (row: within 12 mV), quiet only from 10.7 us | `signoff sim signoff/nukphase.toml steady --corner slow_cold --at fsel=0` |
 | Undershoot for the 50 to 200 mA step at VIN 3.0 V | 55.8 mV (row: at most 80 mV) | `signoff sim signoff/nukphase.toml load_step --corner tt` |
 | Recovery into 12 mV after the step | 2.4 us (row: at most 10 us) | same |
-| Start-up settling from the start of the reference ramp | 10.4 us (row: at most 20 us) | `signoff sim signoff/nukphase.toml startup --corner tt --at fsel=0` |
-| Phase difference during start-up, from the release | 0.091 to 0.386 cycles (rows: 0 to 1), first duty 0.21 | same |
+| Start-up settling from the start of the reference ramp | 10.35 us (row: at most 20 us) | `signoff sim signoff/nukphase.toml startup --corner tt --at fsel=0` |
+| Phase difference during start-up, from the release | 0.074 to 0.387 cycles (rows: 0 to 1), first duty 0.116 | same |
 | Power path alone at a fixed duty, 150 mA | efficiency 88.4% without the controller, dead times 0.52 and 1.28 ns | `signoff sim benches/own.toml power --corner tt --at fsel=0` |
 | Bias output current, each of three | 4.59 uA (4.39 at slow_hot, 4.44 at slow_cold, 4.66 at fast_cold) | `signoff sim signoff/nukphase.toml bias_start`, all four corners |
 | Bias start-up after the 10 us supply ramp | 0 us at all four corners (row: at most 2 us) | same |
