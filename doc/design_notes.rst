@@ -632,6 +632,14 @@ Short EN lows
    device, before both were raised to their present 0.77 mm and 2 um. In every run the CKD edge
    that released RVCO was launched by FVCO after the release.
 
+   In the closed loop at 150 mA (``make en-glitch``, tt only so far: ``signoff sim benches/own.toml
+   en_glitch --corner tt --at fsel=0``) every EN low of 20, 40, 60 and 120 ns held RSTF for 354 ns,
+   RVCO was released 115 to 119 ns after RSTF fell, by an FVCO edge launched after the release, and
+   the restarts came at 0.072, 0.077, 0.077 and 0.077 of a cycle. The phase stayed within 0.072 to
+   0.402 cycles. The output fell to 0.777 V after a restart into the charged output, which needs the
+   guard's low-side enable. The first release of that run, into the charged output with VREF at
+   0.6 V, came at 0.144 of a cycle. The slow_cold run has not been made.
+
 First duty after the release
    The start-up post read a first duty of 0.45 of a cycle at tt, where the release sequence was meant to
    give about 0.1. The long first pulse was not there: the reference ring, still held, lets its output
