@@ -12,6 +12,15 @@ XMSP1 sp enrc VDD VDD sg13_lv_pmos w=1u l=0.5u
 XMSP2 RSTF enrc sp VDD sg13_lv_pmos w=1u l=0.5u
 XMSP3 sp RSTF VSS VDD sg13_lv_pmos w=0.5u l=0.13u
 
+* Restart hold. Each RSTF rise kicks tmr up through XCT, and XMH then holds enrc low until
+* tmr has decayed below its threshold, about 280 ns later. So every EN low that passes the
+* filter keeps FVCO reset until both delay lines have emptied (136 ns at slow_cold), and the
+* release that follows never sees an edge launched before it. After a long EN low the hold
+* has run out, so the normal release is not delayed.
+XCT RSTF tmr cap_cmim w=11.5u l=11.5u
+XRT tmr VSS VSS rhigh w=0.5u l=765u
+XMH enrc tmr VSS VSS sg13_lv_nmos w=2u l=0.13u
+
 * CKD seen low since the release. The node floats for at most half a period, while CKD is high.
 XMAP1 ap CKD VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMAP2 ckdlow RSTF ap VDD sg13_lv_pmos w=0.5u l=0.13u
@@ -48,6 +57,7 @@ CW5 ls VSS 1f
 CW6 lsenb VSS 1f
 CW7 sn VSS 1f
 CW8 sp VSS 1f
+CW13 tmr VSS 1f
 CW9 RSTF VSS 2f
 CW10 RSTR VSS 2f
 CW11 ARM VSS 2f

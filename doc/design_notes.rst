@@ -301,7 +301,71 @@ Current spread over the corners
    the architecture, and the fast_cold runs of the 20 MHz range cost 190 CPU-s per simulated
    microsecond at 29 MHz. An operating-point probe with core devices four times wider (not kept) left
    its start-up branch partly on at both cold corners (1.74 and 1.43 times its tt current), so it
-   told us nothing about the core. The bias is not changed yet.
+   told us nothing about the core. The constant-gm core was then replaced (Swing-replica bias).
+
+Swing-replica bias
+   With an ideal current the ring frequency follows I/(C v_s) closely, and v_s stays within 0.686 to
+   0.713 V over the four corners, so the spread left was the current's. The bias now copies the source
+   level of a narrow replica of the ring's pull-up PMOS (gate at ground) onto an rppd with a
+   five-transistor amplifier, and the ring current follows v_s/R. The terms of the spread, slow_hot
+   and fast_cold against tt in the 10 MHz range: rppd 1.11 and 0.89, MIM 1.10 and 0.90, the replica
+   against the ring swing about 1.01 and 0.99. With R and C alone the window of 8 to 12.5 MHz would
+   be met only for a tt frequency between 9.86 and 9.94 MHz, so the replica had to track within a
+   few per cent.
+
+   The first cut had the replica bulk at VDD, as in the ring, and spread 7.91 to 12.31 MHz (1.556).
+   Its body effect then followed VDD more than the ring's swing did, so the current fell at VDD
+   1.14 V and rose at 1.26 V. Replica widths of 0.3 to 2 um with the bulk at VDD gave 1.556 to
+   1.599, and rhigh in series with the replica gave 1.69. With the bulk tied to the source the
+   spread is 1.46 in the 10 MHz range and 1.52 in the 20 MHz range (table below). The range mirror
+   in the pair was raised from 3 to 3.1 units to centre the 20 MHz range, whose ring supply sits
+   near 0.86 V at slow_hot and leaves the fixed-current source little headroom.
+
+   The amplifier's loads run at the mirror's current density, so its output rests where the mirror
+   gates need it. With 2 um loads the replica and resistor nodes differed by 15 to 70 mV. The
+   start-up kick pulls the mirror gates down into the replica diode while the resistor carries no
+   current. It needed a pull-up of 0.15/5 um, because at 0.15/20 um the core started only after the
+   end of the 10 us ramp. ``bias_start`` gives 0 us at all four corners (4.59, 4.39, 4.44 and
+   4.66 uA at tt, slow_hot, slow_cold and fast_cold), and with the start-up branch removed the core
+   stays below 0.01 uA at all four.
+
+Frequency and VCO gain over the corners
+   The table gives f in MHz, K_VCO in MHz/V and f/K_VCO in V at 0.6 V, from ``signoff sim
+   signoff/nukphase.toml vco_pair --samples 0 --at fsel=0,1`` at the four locked corners and
+   ``signoff sim benches/own.toml vco_fv --at vctl=0.6 --at fsel=0,1`` at the crossed ones (sf and
+   fs at 27 C, hot_vdd_high and hot_vdd_low at 85 C and VIN 3.6 V, typical resistors and
+   capacitors). The two 20 MHz runs without a figure found no operating point for their second run
+   (Operating point with the replica bias). A probe of the same pair with node sets on the bias
+   gave 17.25 MHz at slow_cold and 20.80 MHz at fs.
+
+   ============  =========  =====  =======  =========  =====  =======
+   Corner        f, 10 MHz  K_VCO  f/K_VCO  f, 20 MHz  K_VCO  f/K_VCO
+   ============  =========  =====  =======  =========  =====  =======
+   tt            10.03      0.908  11.05    20.23      1.755  11.52
+   slow_hot      8.32       0.717  11.60    16.24      1.143  14.21
+   slow_cold     8.29       0.761  10.88    no figure
+   fast_cold     12.10      1.176  10.29    24.76      2.468  10.03
+   sf            9.71       0.910  10.67    19.53      1.773  11.02
+   fs            10.29      0.898  11.47    no figure
+   hot_vdd_high  9.97       0.859  11.60    19.67      1.621  12.13
+   hot_vdd_low   10.08      0.884  11.39    19.62      1.529  12.83
+   ============  =========  =====  =======  =========  =====  =======
+
+   The frequency is within 8 to 12.5 MHz and 16 to 25 MHz wherever it was measured, with 4% of room
+   at slow_cold and 3% at fast_cold in the 10 MHz range but only 1.5% at slow_hot and 1% at
+   fast_cold in the 20 MHz range. The gain follows 1/(R C) as the frequency does, because the input
+   resistors are rppd too, so f/K_VCO holds within 10.0 to 12.8 V except at slow_hot in the 20 MHz
+   range (14.2 V). K_VCO itself spreads 1.64 times in the 10 MHz range (fast_cold 30% above tt) and
+   2.16 times in the 20 MHz range, outside the loop budget of 25% either way.
+
+Operating point with the replica bias
+   ``vco_pair`` at slow_cold in the 20 MHz range found no operating point for its second run (FB
+   20 mV up): gmin and source stepping failed and the transient operating point did not finish
+   within the bench's 5 minutes. The other seven runs passed, some after dynamic gmin stepping. A
+   weak tail from VDD in the amplifier cured the operating point, but then the core started
+   without its kick at three corners, so the start-up fault would no longer have been caught, and
+   a trickle PMOS into the replica put slow_hot into a wrong state at 7.4 uA. Neither was kept, and
+   the case is open.
 
 VCO pair
 --------
@@ -407,6 +471,29 @@ VCDL2 about one period long at the slow corners
    200 ns at slow_cold. In the loop the period at those corners is about 133 ns, which leaves little
    room.
 
+Delay lines on the replica bias
+   ``vcdl_tau`` now takes its currents from the bias block instead of fixed sources per corner. In
+   the 10 MHz range at a common mode of 0.6 V (``signoff sim benches/own.toml vcdl_tau --at fsel=0``,
+   stretch=2 at the slow corners) the lines give the delays and gains below. The last column is
+   the averaged loop model at 150 mA with the same gains, the VCO figures of the pair and an HPF
+   time constant scaled from 40 ns by rsil and the MIM at each corner (``python3 -m
+   nukphase.loopmodel``): crossover, margin and the damping of the closed-loop pair.
+
+   =========  =======  ========  =======  =========  =============  =======================
+   Corner     VCDL1    K_VCDL1   VCDL2    K_VCDL2    Both / period  Model
+   =========  =======  ========  =======  =========  =============  =======================
+   tt         21.6 ns  114 ns/V  71.0 ns  801 ns/V   0.93           447 kHz, 60.8 deg, 0.65
+   slow_hot   26.8 ns  118 ns/V  85.9 ns  810 ns/V   0.94           473 kHz, 64.0 deg, 0.86
+   slow_cold  29.1 ns  180 ns/V  94.3 ns  1272 ns/V  1.02           509 kHz, 54.7 deg, 0.70
+   fast_cold  18.4 ns  124 ns/V  62.7 ns  920 ns/V   0.98           465 kHz, 48.1 deg, 0.43
+   =========  =======  ========  =======  =========  =============  =======================
+
+   The delays now follow the period, so the two lines take 0.93 to 1.02 of it at every corner,
+   but that is still far above the 0.7 of the budget. The gains stay within 15% of tt at slow_hot
+   and fast_cold, but at slow_cold both rise by 58%, because the input pairs run in weak
+   inversion and their gm/I grows in the cold. The model keeps at least 48 degrees and a damping of
+   0.43 at every corner, with a real pole at 73 kHz at slow_cold.
+
 A 35-MOS delay line
    A rewrite with seven stages that starve only their falling edge brought each line to 35 MOS, but
    VCDL2 swallowed edges at slow_cold in both ranges and at slow_hot in the 20 MHz range, lost a held
@@ -508,6 +595,53 @@ Slow swing at slow_hot in the 20 MHz range
    The start-up post has since stopped asking for a quiet end (Posts), and this run has not been
    judged again with it.
 
+Slower release into a charged output
+   With the first duty near 0.06 instead of 0.1 to 0.2, ``steady`` at tt in the 10 MHz range
+   (``signoff sim signoff/nukphase.toml steady --corner tt --at fsel=0``) dips to 0.985 V at
+   2.16 us and is quiet only from 9.7 us (5.9 before), because the integral path has further to
+   wind up to the working duty of about 0.4. Its rows hold: +0.01 mV, 3.29 mV of ripple, 88.2% and
+   0.185 mA, at 10.04 MHz. The run took 1029 accepted points per period with 58511 rejected, and
+   617256 Newton iterations in all, about 4800 a period against about 4400 before and the 3000 of
+   the budget (2217 CPU-s with seven other runs on the machine).
+
+Short EN lows
+   By reading, an EN low shorter than the delay-line latency (about 93 ns at tt, 136 at slow_cold)
+   left an edge in the lines, and seq armed the RVCO release as soon as CKD was low after RSTF fell,
+   so that stale edge could release RVCO early. Every RSTF rise now kicks a timer node through
+   0.2 pF, and while the node decays through 1.3 Mohm of rhigh an NMOS holds the filter node low,
+   so FVCO stays reset for about 250 ns after any EN low that passes the filter. The lines empty
+   in that time, and the release is the normal one. After a long EN low the timer has run out,
+   so the first release after power-up comes as before.
+
+   A first version recharged the filter node itself through 300 kohm, which held RSTF for 277 ns
+   after every EN rise, the first one included. ``steady`` at tt then stopped at 1.27 us with the
+   step at 2.5e-21 s in the low-side Schottky array, while the power stage was still idle and SW
+   floated at the output voltage. The same run with the old filter passed 3 us, so we kept the
+   release time of the first EN rise and moved the hold to the EN fall.
+
+   The controller alone (the deck of ``ctrl`` with EN low from 3 us, FB at VREF, own runs) gives:
+
+   =================  =========  ============  ===================  ===================
+   Corner, EN low     RSTF high  Line latency  First duty, release  First duty, restart
+   =================  =========  ============  ===================  ===================
+   tt, 20 ns          179 ns     92 ns         0.063                0.057
+   slow_cold, 20 ns   235 ns     122 ns        0.054                0.043
+   slow_cold, 120 ns  167 ns     122 ns        0.054                0.043
+   fast_cold, 20 ns   286 ns     80 ns         0.050                0.046
+   =================  =========  ============  ===================  ===================
+
+   The slow_cold 120 ns row and the tt row were run with a 0.48 mm timer resistor and a 1 um hold
+   device, before both were raised to their present 0.77 mm and 2 um. In every run the CKD edge
+   that released RVCO was launched by FVCO after the release.
+
+   In the closed loop at 150 mA (``make en-glitch``, tt only so far: ``signoff sim benches/own.toml
+   en_glitch --corner tt --at fsel=0``) every EN low of 20, 40, 60 and 120 ns held RSTF for 354 ns,
+   RVCO was released 115 to 119 ns after RSTF fell, by an FVCO edge launched after the release, and
+   the restarts came at 0.072, 0.077, 0.077 and 0.077 of a cycle. The phase stayed within 0.072 to
+   0.402 cycles. The output fell to 0.777 V after a restart into the charged output, which needs the
+   guard's low-side enable. The first release of that run, into the charged output with VREF at
+   0.6 V, came at 0.144 of a cycle. The slow_cold run has not been made.
+
 First duty after the release
    The start-up post read a first duty of 0.45 of a cycle at tt, where the release sequence was meant to
    give about 0.1. The long first pulse was not there: the reference ring, still held, lets its output
@@ -551,3 +685,13 @@ Missing block counted as zero MOS
    capacitors, diodes, bipolars and taps). In the same way ``nukphase.cpu`` dropped a log without its
    analysis time. It now fails on any run without its ``rusage all`` figures, and prints accepted points
    and Newton iterations beside the CPU seconds of each bench.
+   With the replica bias (the bias settles within 1% in 0.44 us at tt, against 1.5 us) the controller
+   alone with FB at VREF releases at 0.050 to 0.063 of a cycle (Short EN lows). ``startup`` at tt in
+   the 10 MHz range (``signoff sim signoff/nukphase.toml startup --corner tt --at fsel=0``) still
+   gives 0.116, with both inputs near 0 V. The first CKR edge comes 112.9 ns after the release, 0.996
+   of the reference period there (113.4 ns), but the feedback ring's second period after its own
+   release is 126.3 ns, before it falls to 114.7 and 109.7 ns. So the first duty now rests on how
+   fast the feedback ring settles after its reset, not on the reference ring. The output rises to
+   0.304 V at 2.56 us while twice VREF is 0.128 V (0.64 V at 3.2 us before). Settling is 10.35 us and
+   the phase stays within 0.074 to 0.387 cycles. The run took 1040 accepted points per period with
+   84414 rejected, and 898045 Newton iterations.
