@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test unit signoff pending cpu count run clean fv vco-hold blocks en-early vref-drop en-toggle precharged supply-order
+.PHONY: all build test unit signoff pending cpu count run clean fv vco-hold blocks en-early vref-drop en-toggle precharged supply-order standby
 
 all: test
 
@@ -65,6 +65,10 @@ en-early vref-drop en-toggle precharged: build
 
 supply-order: build
 	for order in 1 2 3 4 5; do $(OWN) supply_order --corner tt --at order=$$order -j 1 || exit 1; done
+
+# VIN current with EN low and with VDD absent, at the highest VIN
+standby: build
+	$(OWN) standby --corner tt,slow_hot,hot_3v6 --at vin=3.6 -j 1
 
 clean:
 	rm -rf build

@@ -5,11 +5,13 @@
 .include harness.spice
 .include recipe.spice
 
-* Started near the working point, as the steady bench is, with 50 mA from EN. The step comes 14 us
-* after the release, because at slow_hot the output is quiet only from 12 us, and the run ends 10 us
-* after the step, because at slow_cold the output still moves until 9 us after it.
+* Started near the working point, as the steady bench is, with 50 mA from EN. The step comes 2.5 us
+* after the corner's quiet time, and the run goes on until the output has been quiet for 2 us after
+* the recovery (design notes, Run lengths). The slow corners share one length, because only their
+* temperature differs, and slow_cold still moves until 9 us after its step.
 .param vdd=1.2 vin=3.0 fsel=0
-.param tstep=15u tstop=25u
+.param tstep={vdd < 1.17 ? 14.5u : (vdd > 1.23 ? 12.6u : 10.5u)}
+.param tstop={tstep + (vdd < 1.17 ? 10u : (vdd > 1.23 ? 5u : 6u))}
 .csparam tstop={tstop}
 
 XBOARD sw vout 0 board vout0=1.2

@@ -6,7 +6,7 @@
 .include recipe.spice
 
 .param vdd=1.2 vin=3.3 fsel=0
-.param tref=1.5u tramp=10u tstop=20u
+.param tref=1.5u tramp=10u tstop=15u
 .csparam tstop={tstop}
 
 XBOARD sw vout 0 board

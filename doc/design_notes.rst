@@ -272,6 +272,82 @@ Bulk and gate resistance of the power FETs
    times of 0.47 / 1.36 ns and 0.27 / 0.93 ns at 10 MHz. CPU-s is the analysis time of the
    single-threaded run over the simulated microseconds.
 
+Where the time points go
+   A closed-loop run spends its points on edges. An edge costs about the same number of points
+   whatever its speed, because the truncation-error step shrinks with the edge, so what counts is the
+   number of distinct edges per period. We counted them on a probe of ``steady`` cut to 3.5 us (tt,
+   10 MHz), over the 15 periods from 2 us, with ``stop when time = 2u`` and ``rusage all`` at both
+   ends of the window. Each accepted step is put down to the saved node that moved most against its
+   own swing. With the landed recipe a period takes 1042 accepted and 453 rejected points and 4812
+   Newton iterations. The window starts 0.9 us after the release, so it costs more than the 4410 of a
+   whole run.
+
+   =====================  ======  ==========================================================
+   Part of the period     Points  Nodes that move
+   =====================  ======  ==========================================================
+   high side on, 9 ns     335     CKR, Q, LS, level shifters, LON, driver, NG, sense, HONB,
+                                  driver, PG, sense
+   high side off, 9 ns    330     CKD, Q, HS, level shifters, HONB, driver, PG, sense, LON,
+                                  driver, NG, sense
+   the other 82 ns        377     both rings and both delay lines (2 to 4 points per ns), the
+                                  CKD fall (about 45) and the CKF edges (about 50)
+   =====================  ======  ==========================================================
+
+   Each of the dozen serial edges of a power-stage transition takes 20 to 50 points. We tried to cut
+   the cost with the circuit first and then with the recipe, on the same probe (one thread each, with
+   five to seven runs on the 8-core machine, so CPU compares only roughly). Counts are per period.
+
+   =================================================  ========  ========  ==========  =====  ==================
+   Change (gear, trtol 3, chgtol 1e-16 unless given)  Accepted  Rejected  Iterations  CPU-s  Result
+   =================================================  ========  ========  ==========  =====  ==================
+   none (landed)                                      1042      453       4812        13.8   ran through
+   clamp arrays of 1000 (low) and 250 (high) units    1043      454       4839        15.7   ran through
+   supervisor gate as the only driver stage           978       420       4503        17.3   dead time 0.09 ns
+   ``chgtol=1e-15``                                   780       351       3879        11.4   ran through
+   default ``trtol`` (7)                              723       318       3555        9.6    ran through
+   default ``trtol``, ``chgtol=1e-15``                530       243       2924        14.8   ran through
+   ``trtol=10``                                                                              stopped at 2.67 us
+   =================================================  ========  ========  ==========  =====  ==================
+
+   The clamp arrays cost no points, so their size is free to follow the leakage (Power path, Input
+   current with the controller off). Merging the supervisor gate into a one-stage driver saved 3 edges
+   a transition but only 6% of the points, because the level-shifter outputs then drive the large
+   gates slowly, and it shrank the dead time from 0.56 to 0.09 ns at tt, so it was not kept. The
+   recipe alone reaches 2924 iterations with the default ``trtol`` and ``chgtol=1e-15``, but a whole
+   ``steady`` run with it stopped at 3.67 us (step 2.5e-21 s, the reverse diode of the low-side
+   clamp array), and ``trtol=10`` stopped at 2.67 us on the same array. So the decks keep the landed recipe.
+
+Run lengths
+   Each closed-loop run is as long as its settling needs, and no longer. ``steady`` ends 2.5 us after
+   the quiet time of its corner, which leaves the 2 us window of the post and 0.5 us of margin.
+   ``load_step`` steps 2.5 us after its quiet time and runs on until the output has been quiet for
+   2 us after the recovery, which takes 10 us at slow_cold because of its slow tail (Loop, Slow tail
+   at slow_cold). ``startup`` runs 15 us, because its settling is judged against twice the reference
+   and not against its own end. The decks tell the corners apart by VDD, so slow_hot and slow_cold
+   share the longer of their two runs. The quiet times are those of the runs in the table of Numerical
+   recipe, so the lengths must follow when the bias or the loop gains change.
+
+   =========  ======  =============  =============  =================  ===============  =======
+   Corner     Range   steady quiet   steady length  load_step quiet    load_step step   end
+   =========  ======  =============  =============  =================  ===============  =======
+   tt         10 MHz  5.9 us         8.4 us         8.0 us             10.5 us          16.5 us
+   slow_hot   10 MHz  11.1 us        13.6 us        12.0 us            14.5 us          24.5 us
+   slow_cold  10 MHz  10.7 us        13.6 us        8.2 us             14.5 us          24.5 us
+   fast_cold  10 MHz  8.4 us         10.9 us        10.1 us            12.6 us          17.6 us
+   tt         20 MHz  5.8 us         8.3 us
+   slow_hot   20 MHz  8.4 us         12.1 us
+   slow_cold  20 MHz  9.6 us         12.1 us
+   fast_cold  20 MHz  6.8 us         9.3 us
+   =========  ======  =============  =============  =================  ===============  =======
+
+   At today's switching frequencies (7.0, 7.5 and 14.6 MHz at slow_hot, slow_cold and fast_cold in the
+   10 MHz range, about twice that in the 20 MHz range) the 20 runs of CI come to about 3760 periods
+   from time zero, against about 4800 before: 1230 in ``steady``, 780 in ``load_step`` and 1760 in
+   ``startup``. About 300 of them fall before the release, when nothing switches. At the 8 to 12.5 MHz
+   of the frequency budget the total is about 3730. So the budget of 3600 periods is met only if the
+   periods before the release are left out. Sharing one length between the slow corners costs about
+   70 periods, and the start-up runs alone take almost half.
+
 Bias
 ----
 
@@ -426,6 +502,28 @@ Input current with the controller off
    265 uA with VDD up and EN low. We take it to be the reverse current of the high-side clamp array,
    because it falls to 32 uA with SW at 1.2 V (order 3) and rises steeply with temperature. It is
    leakage, but far above that of the FETs, and no row of the specification bounds it.
+
+   The standby current is now a datasheet figure of its own bench (``make standby``). VIN and VDD
+   rise together with EN low and the 150 mA load resistor on the output, so SW sits near 0 V and the
+   high-side array sees all of VIN. The VIN current is averaged over 2 to 3 us, and again over 5 to
+   6 us after VDD has gone at 3 us. Both FETs stay off (gate drive below 0.1 uV).
+
+   =========  =====  ======  =====  ===================  ====================  ===================
+   Corner     VIN    VDD     Temp   VIN with EN low      VIN with VDD absent   VDD with EN low
+   =========  =====  ======  =====  ===================  ====================  ===================
+   tt         3.6 V  1.2 V   27 C   490 uA               489 uA                259 uA
+   slow_hot   3.6 V  1.14 V  85 C   1302 uA              1297 uA               180 uA
+   hot_3v6    3.6 V  1.26 V  85 C   1306 uA              1300 uA               244 uA
+   =========  =====  ======  =====  ===================  ====================  ===================
+
+   Nearly all of it is the high-side array, whose reverse current scales with its 2000 units. The
+   high-side array conducts only while the inductor current is negative, so it is the one to cut. A
+   ``reverse`` run with it cut to 250 units (tt, 10 MHz) ran through with SW at 4.57 V at its peak,
+   against 4.1 V with 2000 units, and a probe of ``steady`` with 250 high-side and 1000 low-side units
+   took the same points per period as the landed stage (Simulation, Where the time points go). The cut would bring the
+   standby current down about eightfold, but it raises the overshoot of SW in reverse conduction, so
+   the stage keeps 2000 units until the other corners and the restart into a charged output have run
+   with it.
 
 Loop
 ----

@@ -35,7 +35,7 @@ let twin = v(par_twin)[0]
 
 * run length and accepted points
 let tlast = time[length(time)-1]
-let completes = tlast > (0.999*tstop)
+let completes = tlast gt 0.999*tstop
 let points_per_period = length(time)/(tlast/period)
 print completes points_per_period
 
