@@ -6,12 +6,13 @@
 .include recipe.spice
 
 * Started near the working point, as the steady bench is, with 50 mA from EN. The step comes 2.5 us
-* after the corner's quiet time, and the run goes on until the output has been quiet for 2 us after
-* the recovery (design notes, Run lengths). The slow corners share one length, because only their
-* temperature differs, and slow_cold still moves until 9 us after its step.
+* after the corner's quiet time, and the slow corners share one step time, because only their
+* temperature differs. The run ends 10 us after the step, because the output creeps on after its
+* recovery (2.7 mV over the 2 us before 6 us after the step at tt), and the post needs it quiet over
+* the last 2 us (design notes, Run lengths).
 .param vdd=1.2 vin=3.0 fsel=0
 .param tstep={vdd < 1.17 ? 14.5u : (vdd > 1.23 ? 12.6u : 10.5u)}
-.param tstop={tstep + (vdd < 1.17 ? 10u : (vdd > 1.23 ? 5u : 6u))}
+.param tstop={tstep + 10u}
 .csparam tstop={tstop}
 
 XBOARD sw vout 0 board vout0=1.2

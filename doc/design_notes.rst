@@ -272,6 +272,12 @@ Bulk and gate resistance of the power FETs
    times of 0.47 / 1.36 ns and 0.27 / 0.93 ns at 10 MHz. CPU-s is the analysis time of the
    single-threaded run over the simulated microseconds.
 
+A run-end flag that could not fail
+   ``power`` and ``reverse`` printed ``completes`` as the time of their last point, not as a flag. In
+   an ngspice control block ``>`` redirects the output of ``let``, so ``let completes = tlast >
+   (0.999*tstop)`` wrote a file named after the bound and set ``completes`` to ``tlast``. The benches
+   now compare with ``gt``, which gives 1 or 0.
+
 Where the time points go
    A closed-loop run spends its points on edges. An edge costs about the same number of points
    whatever its speed, because the truncation-error step shrinks with the edge, so what counts is the
@@ -315,38 +321,64 @@ Where the time points go
    gates slowly, and it shrank the dead time from 0.56 to 0.09 ns at tt, so it was not kept. The
    recipe alone reaches 2924 iterations with the default ``trtol`` and ``chgtol=1e-15``, but a whole
    ``steady`` run with it stopped at 3.67 us (step 2.5e-21 s, the reverse diode of the low-side
-   clamp array), and ``trtol=10`` stopped at 2.67 us on the same array. So the decks keep the landed recipe.
+   clamp array), and ``trtol=10`` stopped at 2.67 us on the same array.
+
+   The default ``trtol`` with ``chgtol=1e-16`` is the cheapest recipe that ran a whole run through, so
+   we ran whole ``steady`` runs with it (a copy of the deck, one thread each, five to seven runs on
+   the machine). Iterations are those of the whole run over its switching periods.
+
+   =========  ======  ===================  ======  ==========  ==========  =======  ======  ==========
+   Corner     Range   Result               Points  Iterations  vout_error  ripple   eff     quiet from
+   =========  ======  ===================  ======  ==========  ==========  =======  ======  ==========
+   tt         10 MHz  ran through 14 us    723     3570        +1.55 mV    2.98 mV  88.52%  5.9 us
+   slow_hot   10 MHz  ran through 13.6 us  741     3706        +4.68 mV    5.18 mV  86.76%  11.3 us
+   fast_cold  10 MHz  stopped at 6.40 us
+   =========  ======  ===================  ======  ==========  ==========  =======  ======  ==========
+
+   The landed recipe gives +0.48 mV, 3.18 mV and 88.33% at tt with the same quiet time, so the looser
+   step moves the regulated output by about 1 mV while saving 19% of the iterations, and at fast_cold
+   it stopped on the low-side clamp diode (step 2.5e-21 s). The decks keep ``trtol=3`` and
+   ``chgtol=1e-16``, and the 3000 iterations of the budget are not reached. The cost is in the number
+   of edges per period, so the next cut has to come from fewer serial stages in the power path and
+   fewer stages in the rings and delay lines, not from the step control.
 
 Run lengths
    Each closed-loop run is as long as its settling needs, and no longer. ``steady`` ends 2.5 us after
    the quiet time of its corner, which leaves the 2 us window of the post and 0.5 us of margin.
-   ``load_step`` steps 2.5 us after its quiet time and runs on until the output has been quiet for
-   2 us after the recovery, which takes 10 us at slow_cold because of its slow tail (Loop, Slow tail
-   at slow_cold). ``startup`` runs 15 us, because its settling is judged against twice the reference
-   and not against its own end. The decks tell the corners apart by VDD, so slow_hot and slow_cold
-   share the longer of their two runs. The quiet times are those of the runs in the table of Numerical
-   recipe, so the lengths must follow when the bias or the loop gains change.
+   ``load_step`` steps 2.5 us after its quiet time and ends 10 us after the step. ``startup`` runs
+   15 us, because its settling is judged against twice the reference and not against its own end. The
+   decks tell the corners apart by VDD, so slow_hot and slow_cold share the longer of their two
+   lengths. The quiet times are those of the runs in the table of Numerical recipe, so the lengths must
+   follow when the bias or the loop gains change.
 
    =========  ======  =============  =============  =================  ===============  =======
    Corner     Range   steady quiet   steady length  load_step quiet    load_step step   end
    =========  ======  =============  =============  =================  ===============  =======
-   tt         10 MHz  5.9 us         8.4 us         8.0 us             10.5 us          16.5 us
+   tt         10 MHz  5.9 us         8.4 us         8.0 us             10.5 us          20.5 us
    slow_hot   10 MHz  11.1 us        13.6 us        12.0 us            14.5 us          24.5 us
    slow_cold  10 MHz  10.7 us        13.6 us        8.2 us             14.5 us          24.5 us
-   fast_cold  10 MHz  8.4 us         10.9 us        10.1 us            12.6 us          17.6 us
+   fast_cold  10 MHz  8.4 us         10.9 us        10.1 us            12.6 us          22.6 us
    tt         20 MHz  5.8 us         8.3 us
    slow_hot   20 MHz  8.4 us         12.1 us
    slow_cold  20 MHz  9.6 us         12.1 us
    fast_cold  20 MHz  6.8 us         9.3 us
    =========  ======  =============  =============  =================  ===============  =======
 
+   The load step cannot end at its recovery plus 2 us. With the step at 10.5 us and the end at
+   16.5 us (``signoff sim signoff/nukphase.toml load_step --corner tt --at fsel=0``) the output was
+   back at 1.200 V 4 us after the step but then crept up to 1.2027 V, 2.65 mV over the last 2 us, and
+   the post failed the run. The old runs, which ended 10 us after the step, passed at every corner,
+   so the decks keep that.
+
    At today's switching frequencies (7.0, 7.5 and 14.6 MHz at slow_hot, slow_cold and fast_cold in the
-   10 MHz range, about twice that in the 20 MHz range) the 20 runs of CI come to about 3760 periods
-   from time zero, against about 4800 before: 1230 in ``steady``, 780 in ``load_step`` and 1760 in
-   ``startup``. About 300 of them fall before the release, when nothing switches. At the 8 to 12.5 MHz
-   of the frequency budget the total is about 3730. So the budget of 3600 periods is met only if the
-   periods before the release are left out. Sharing one length between the slow corners costs about
-   70 periods, and the start-up runs alone take almost half.
+   10 MHz range, about twice that in the 20 MHz range) the 20 runs of CI come to about 3870 periods
+   from time zero, against about 4800 before: 1230 in ``steady``, 890 in ``load_step`` and 1760 in
+   ``startup``. About 320 of them fall before the release at 1.16 us, when nothing switches, which
+   leaves about 3560 switching periods. At the 8 to 12.5 MHz of the frequency budget the totals are
+   about 3840 and 3520. With the CPU per microsecond of the last CI run the closed-loop runs would take
+   about 440 CPU-minutes, against 570, and the longest is still the start-up at fast_cold in the
+   20 MHz range (about 47 minutes). Sharing one length between the slow corners costs about 70
+   periods, and the start-up runs alone take almost half.
 
 Bias
 ----
