@@ -548,14 +548,22 @@ Input current with the controller off
    hot_3v6    3.6 V  1.26 V  85 C   1306 uA              1300 uA               244 uA
    =========  =====  ======  =====  ===================  ====================  ===================
 
-   Nearly all of it is the high-side array, whose reverse current scales with its 2000 units. The
-   high-side array conducts only while the inductor current is negative, so it is the one to cut. A
-   ``reverse`` run with it cut to 250 units (tt, 10 MHz) ran through with SW at 4.57 V at its peak,
-   against 4.1 V with 2000 units, and a probe of ``steady`` with 250 high-side and 1000 low-side units
-   took the same points per period as the landed stage (Simulation, Where the time points go). The cut would bring the
-   standby current down about eightfold, but it raises the overshoot of SW in reverse conduction, so
-   the stage keeps 2000 units until the other corners and the restart into a charged output have run
-   with it.
+   Nearly all of it is the high-side array, whose reverse current scales with its 2000 units. That
+   array conducts only while the inductor current is negative, so it is the one to cut. At the corner
+   VIN the bench gives 262 uA at tt (3.3 V) and 480 uA at slow_hot (3.0 V), as the supply-order bench
+   did. With the high-side array cut to 250 units the standby current falls to 61 uA at tt and 164 uA
+   at hot_3v6 (3.6 V, a copy of the bench). ``reverse`` ran through with that array at all four
+   corners in the 10 MHz range, with the points per period of the full array and SW peaking at 4.57,
+   4.25, 4.33 and 4.88 V at tt, slow_hot, slow_cold and fast_cold (4.1 V at tt with 2000 units). A
+   probe of ``steady`` with 250 high-side and 1000 low-side units took the same points per period as
+   the landed stage (Simulation, Where the time points go). A whole ``steady`` run at tt in
+   the 10 MHz range with the cut array (8.4 us, a copy of the deck) gave +0.49 mV, 3.17 mV, 0.182 mA
+   and quiet from 5.92 us, as the full array does, and 88.57% against 88.33%, because the array no
+   longer leaks while SW is low. But at the release into the charged output SW peaked at 4.00 V,
+   against 3.71 V with 2000 units (the run with the default ``trtol``), and the full array already
+   exceeds the 3.63 V operating maximum there. The stage keeps 2000 units until the overshoot of a
+   release into a charged output is settled by the guard's low-side enable, which would let the
+   high-side array follow the leakage.
 
 Loop
 ----
