@@ -369,8 +369,10 @@ Run lengths
    back at 1.200 V 4 us after the step but then crept up to 1.2027 V, 2.65 mV over the last 2 us, and
    the post failed the run. The old runs, which ended 10 us after the step, passed at every corner,
    so the decks keep that. A ``steady`` run of 8.4 us at tt (the clamp trial of Power path, Input
-   current with the controller off) was quiet from 5.92 us, as before. The other corners have not run
-   with their new lengths yet.
+   current with the controller off) was quiet from 5.92 us, as before. A 15 us ``startup`` at tt
+   (the same trial) ran through, but the present post still asks for a quiet end and failed it with
+   3.4 mV over the last 2 us, so the 15 us run needs the post that judges settling against twice
+   VREF. The other corners have not run with their new lengths yet.
 
    At today's switching frequencies (7.0, 7.5 and 14.6 MHz at slow_hot, slow_cold and fast_cold in the
    10 MHz range, about twice that in the 20 MHz range) the 20 runs of CI come to about 3870 periods
