@@ -5,11 +5,14 @@
 .include harness.spice
 .include recipe.spice
 
-* Started near the working point, as the steady bench is, with 50 mA from EN. The step comes 14 us
-* after the release, because at slow_hot the output is quiet only from 12 us, and the run ends 10 us
-* after the step, because at slow_cold the output still moves until 9 us after it.
+* Started near the working point, as the steady bench is, with 50 mA from EN. The step comes 2.5 us
+* after the corner's quiet time, and the slow corners share one step time, because only their
+* temperature differs. The run ends 10 us after the step, because the output creeps on after its
+* recovery (2.7 mV over the 2 us before 6 us after the step at tt), and the post needs it quiet over
+* the last 2 us (design notes, Run lengths).
 .param vdd=1.2 vin=3.0 fsel=0
-.param tstep=15u tstop=25u
+.param tstep={vdd < 1.17 ? 14.5u : (vdd > 1.23 ? 12.6u : 10.5u)}
+.param tstop={tstep + 10u}
 .csparam tstop={tstop}
 
 XBOARD sw vout 0 board vout0=1.2

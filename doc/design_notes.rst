@@ -272,6 +272,118 @@ Bulk and gate resistance of the power FETs
    times of 0.47 / 1.36 ns and 0.27 / 0.93 ns at 10 MHz. CPU-s is the analysis time of the
    single-threaded run over the simulated microseconds.
 
+A run-end flag that could not fail
+   ``power`` and ``reverse`` printed ``completes`` as the time of their last point, not as a flag. In
+   an ngspice control block ``>`` redirects the output of ``let``, so ``let completes = tlast >
+   (0.999*tstop)`` wrote a file named after the bound and set ``completes`` to ``tlast``. The benches
+   now compare with ``gt``, which gives 1 or 0.
+
+Where the time points go
+   A closed-loop run spends its points on edges. An edge costs about the same number of points
+   whatever its speed, because the truncation-error step shrinks with the edge, so what counts is the
+   number of distinct edges per period. We counted them on a probe of ``steady`` cut to 3.5 us (tt,
+   10 MHz), over the 15 periods from 2 us, with ``stop when time = 2u`` and ``rusage all`` at both
+   ends of the window. Each accepted step is put down to the saved node that moved most against its
+   own swing. With the landed recipe a period takes 1042 accepted and 453 rejected points and 4812
+   Newton iterations. The window starts 0.9 us after the release, so it costs more than the 4410 of a
+   whole run.
+
+   =====================  ======  ==========================================================
+   Part of the period     Points  Nodes that move
+   =====================  ======  ==========================================================
+   high side on, 9 ns     335     CKR, Q, LS, level shifters, LON, driver, NG, sense, HONB,
+                                  driver, PG, sense
+   high side off, 9 ns    330     CKD, Q, HS, level shifters, HONB, driver, PG, sense, LON,
+                                  driver, NG, sense
+   the other 82 ns        377     both rings and both delay lines (2 to 4 points per ns), the
+                                  CKD fall (about 45) and the CKF edges (about 50)
+   =====================  ======  ==========================================================
+
+   Each of the dozen serial edges of a power-stage transition takes 20 to 50 points. We tried to cut
+   the cost with the circuit first and then with the recipe, on the same probe (one thread each, with
+   five to seven runs on the 8-core machine, so CPU compares only roughly). Counts are per period.
+
+   =================================================  ========  ========  ==========  =====  ==================
+   Change (gear, trtol 3, chgtol 1e-16 unless given)  Accepted  Rejected  Iterations  CPU-s  Result
+   =================================================  ========  ========  ==========  =====  ==================
+   none (landed)                                      1042      453       4812        13.8   ran through
+   clamp arrays of 1000 (low) and 250 (high) units    1043      454       4839        15.7   ran through
+   supervisor gate as the only driver stage           978       420       4503        17.3   dead time 0.09 ns
+   ``chgtol=1e-15``                                   780       351       3879        11.4   ran through
+   default ``trtol`` (7)                              723       318       3555        9.6    ran through
+   default ``trtol``, ``chgtol=1e-15``                530       243       2924        14.8   ran through
+   ``trtol=10``                                                                              stopped at 2.67 us
+   =================================================  ========  ========  ==========  =====  ==================
+
+   The clamp arrays cost no points, so their size is free to follow the leakage (Power path, Input
+   current with the controller off). Merging the supervisor gate into a one-stage driver saved 3 edges
+   a transition but only 6% of the points, because the level-shifter outputs then drive the large
+   gates slowly, and it shrank the dead time from 0.56 to 0.09 ns at tt, so it was not kept. The
+   recipe alone reaches 2924 iterations with the default ``trtol`` and ``chgtol=1e-15``, but a whole
+   ``steady`` run with it stopped at 3.67 us (step 2.5e-21 s, the reverse diode of the low-side
+   clamp array), and ``trtol=10`` stopped at 2.67 us on the same array.
+
+   The default ``trtol`` with ``chgtol=1e-16`` is the cheapest recipe that ran a whole run through, so
+   we ran whole ``steady`` runs with it (a copy of the deck, one thread each, five to seven runs on
+   the machine). Iterations are those of the whole run over its switching periods.
+
+   =========  ======  ===================  ======  ==========  ==========  =======  ======  ==========
+   Corner     Range   Result               Points  Iterations  vout_error  ripple   eff     quiet from
+   =========  ======  ===================  ======  ==========  ==========  =======  ======  ==========
+   tt         10 MHz  ran through 14 us    723     3570        +1.55 mV    2.98 mV  88.52%  5.9 us
+   slow_hot   10 MHz  ran through 13.6 us  741     3706        +4.68 mV    5.18 mV  86.76%  11.3 us
+   fast_cold  10 MHz  stopped at 6.40 us
+   =========  ======  ===================  ======  ==========  ==========  =======  ======  ==========
+
+   The landed recipe gives +0.48 mV, 3.18 mV and 88.33% at tt with the same quiet time, so the looser
+   step moves the regulated output by about 1 mV while saving 19% of the iterations, and at fast_cold
+   it stopped on the low-side clamp diode (step 2.5e-21 s). The decks keep ``trtol=3`` and
+   ``chgtol=1e-16``, and the 3000 iterations of the budget are not reached. The cost is in the number
+   of edges per period, so the next cut has to come from fewer serial stages in the power path and
+   fewer stages in the rings and delay lines, not from the step control.
+
+Run lengths
+   Each closed-loop run is as long as its settling needs, and no longer. ``steady`` ends 2.5 us after
+   the quiet time of its corner, which leaves the 2 us window of the post and 0.5 us of margin.
+   ``load_step`` steps 2.5 us after its quiet time and ends 10 us after the step. ``startup`` runs
+   15 us, because its settling is judged against twice the reference and not against its own end. The
+   decks tell the corners apart by VDD, so slow_hot and slow_cold share the longer of their two
+   lengths. The quiet times are those of the runs in the table of Numerical recipe, so the lengths must
+   follow when the bias or the loop gains change.
+
+   =========  ======  =============  =============  =================  ===============  =======
+   Corner     Range   steady quiet   steady length  load_step quiet    load_step step   end
+   =========  ======  =============  =============  =================  ===============  =======
+   tt         10 MHz  5.9 us         8.4 us         8.0 us             10.5 us          20.5 us
+   slow_hot   10 MHz  11.1 us        13.6 us        12.0 us            14.5 us          24.5 us
+   slow_cold  10 MHz  10.7 us        13.6 us        8.2 us             14.5 us          24.5 us
+   fast_cold  10 MHz  8.4 us         10.9 us        10.1 us            12.6 us          22.6 us
+   tt         20 MHz  5.8 us         8.3 us
+   slow_hot   20 MHz  8.4 us         12.1 us
+   slow_cold  20 MHz  9.6 us         12.1 us
+   fast_cold  20 MHz  6.8 us         9.3 us
+   =========  ======  =============  =============  =================  ===============  =======
+
+   The load step cannot end at its recovery plus 2 us. With the step at 10.5 us and the end at
+   16.5 us (``signoff sim signoff/nukphase.toml load_step --corner tt --at fsel=0``) the output was
+   back at 1.200 V 4 us after the step but then crept up to 1.2027 V, 2.65 mV over the last 2 us, and
+   the post failed the run. The old runs, which ended 10 us after the step, passed at every corner,
+   so the decks keep that. A ``steady`` run of 8.4 us at tt (the clamp trial of Power path, Input
+   current with the controller off) was quiet from 5.92 us, as before. A 15 us ``startup`` at tt
+   (the same trial) ran through, but the present post still asks for a quiet end and failed it with
+   3.4 mV over the last 2 us, so the 15 us run needs the post that judges settling against twice
+   VREF. The other corners have not run with their new lengths yet.
+
+   At today's switching frequencies (7.0, 7.5 and 14.6 MHz at slow_hot, slow_cold and fast_cold in the
+   10 MHz range, about twice that in the 20 MHz range) the 20 runs of CI come to about 3870 periods
+   from time zero, against about 4800 before: 1230 in ``steady``, 890 in ``load_step`` and 1760 in
+   ``startup``. About 320 of them fall before the release at 1.16 us, when nothing switches, which
+   leaves about 3560 switching periods. At the 8 to 12.5 MHz of the frequency budget the totals are
+   about 3840 and 3520. With the CPU per microsecond of the last CI run the closed-loop runs would take
+   about 440 CPU-minutes, against 570, and the longest is still the start-up at fast_cold in the
+   20 MHz range (about 47 minutes). Sharing one length between the slow corners costs about 70
+   periods, and the start-up runs alone take almost half.
+
 Bias
 ----
 
@@ -513,6 +625,36 @@ Input current with the controller off
    265 uA with VDD up and EN low. We take it to be the reverse current of the high-side clamp array,
    because it falls to 32 uA with SW at 1.2 V (order 3) and rises steeply with temperature. It is
    leakage, but far above that of the FETs, and no row of the specification bounds it.
+
+   The standby current is now a datasheet figure of its own bench (``make standby``). VIN and VDD
+   rise together with EN low and the 150 mA load resistor on the output, so SW sits near 0 V and the
+   high-side array sees all of VIN. The VIN current is averaged over 2 to 3 us, and again over 5 to
+   6 us after VDD has gone at 3 us. Both FETs stay off (gate drive below 0.1 uV).
+
+   =========  =====  ======  =====  ===================  ====================  ===================
+   Corner     VIN    VDD     Temp   VIN with EN low      VIN with VDD absent   VDD with EN low
+   =========  =====  ======  =====  ===================  ====================  ===================
+   tt         3.6 V  1.2 V   27 C   490 uA               489 uA                259 uA
+   slow_hot   3.6 V  1.14 V  85 C   1302 uA              1297 uA               180 uA
+   hot_vdd_high    3.6 V  1.26 V  85 C   1306 uA              1300 uA               244 uA
+   =========  =====  ======  =====  ===================  ====================  ===================
+
+   Nearly all of it is the high-side array, whose reverse current scales with its 2000 units. That
+   array conducts only while the inductor current is negative, so it is the one to cut. At the corner
+   VIN the bench gives 262 uA at tt (3.3 V) and 480 uA at slow_hot (3.0 V), as the supply-order bench
+   did. With the high-side array cut to 250 units the standby current falls to 61 uA at tt and 164 uA
+   at hot_vdd_high (3.6 V, a copy of the bench). ``reverse`` ran through with that array at all four
+   corners in the 10 MHz range, with the points per period of the full array and SW peaking at 4.57,
+   4.25, 4.33 and 4.88 V at tt, slow_hot, slow_cold and fast_cold (4.1 V at tt with 2000 units). A
+   probe of ``steady`` with 250 high-side and 1000 low-side units took the same points per period as
+   the landed stage (Simulation, Where the time points go). A whole ``steady`` run at tt in
+   the 10 MHz range with the cut array (8.4 us, a copy of the deck) gave +0.49 mV, 3.17 mV, 0.182 mA
+   and quiet from 5.92 us, as the full array does, and 88.57% against 88.33%, because the array no
+   longer leaks while SW is low. But at the release into the charged output SW peaked at 4.00 V,
+   against 3.71 V with 2000 units (the run with the default ``trtol``), and the full array already
+   exceeds the 3.63 V operating maximum there. The stage keeps 2000 units until the overshoot of a
+   release into a charged output is settled by the guard's low-side enable, which would let the
+   high-side array follow the leakage.
 
 Loop
 ----
