@@ -446,19 +446,18 @@ Frequency and VCO gain over the corners
    signoff/nukphase.toml vco_pair --samples 0 --at fsel=0,1`` at the four locked corners and
    ``signoff sim benches/own.toml vco_fv --at vctl=0.6 --at fsel=0,1`` at the crossed ones (sf and
    fs at 27 C, hot_vdd_high and hot_vdd_low at 85 C and VIN 3.6 V, typical resistors and
-   capacitors). The two 20 MHz runs without a figure found no operating point for their second run
-   (Operating point with the replica bias). A probe of the same pair with node sets on the bias
-   gave 17.25 MHz at slow_cold and 20.80 MHz at fs.
+   capacitors). The 20 MHz runs at slow_cold and fs were made after the rings were started from
+   their reset (Operating point with the replica bias).
 
    ============  =========  =====  =======  =========  =====  =======
    Corner        f, 10 MHz  K_VCO  f/K_VCO  f, 20 MHz  K_VCO  f/K_VCO
    ============  =========  =====  =======  =========  =====  =======
    tt            10.03      0.908  11.05    20.23      1.755  11.52
    slow_hot      8.32       0.717  11.60    16.24      1.143  14.21
-   slow_cold     8.29       0.761  10.88    no figure
+   slow_cold     8.29       0.761  10.88    17.28      1.559  11.08
    fast_cold     12.10      1.176  10.29    24.76      2.468  10.03
    sf            9.71       0.910  10.67    19.53      1.773  11.02
-   fs            10.29      0.898  11.47    no figure
+   fs            10.29      0.898  11.47    20.85      1.513  13.78
    hot_vdd_high  9.97       0.859  11.60    19.67      1.621  12.13
    hot_vdd_low   10.08      0.884  11.39    19.62      1.529  12.83
    ============  =========  =====  =======  =========  =====  =======
@@ -476,8 +475,17 @@ Operating point with the replica bias
    within the bench's 5 minutes. The other seven runs passed, some after dynamic gmin stepping. A
    weak tail from VDD in the amplifier cured the operating point, but then the core started
    without its kick at three corners, so the start-up fault would no longer have been caught, and
-   a trickle PMOS into the replica put slow_hot into a wrong state at 7.4 uA. Neither was kept, and
-   the case is open.
+   a trickle PMOS into the replica put slow_hot into a wrong state at 7.4 uA. Neither was kept.
+
+   The bias was not the cause. With the ring nodes free the same netlist converged at once by
+   dynamic gmin stepping at FB levels of 0.58, 0.61 and 0.62 V, and with the ring nodes forced by
+   ``.ic`` (0 and VDD/2 in turn) it failed at all three and passed at 0.60 and 0.64 V (own decks
+   made from the bench's run folder). Both benches now hold the two rings in their reset through
+   the operating point and release them 1 ns into each run. ``vco_pair`` then ran at tt and slow_hot
+   in the 10 MHz range and at slow_cold and fast_cold in the 20 MHz range (``--samples 0``), in 10 to
+   19 CPU-s a run with about ten runs on the machine, with offsets of -0.19, -0.43, +0.90 and
+   -0.07 mV without mismatch. The rings no longer start in phase, so their two-period windows are
+   up to a period apart, which is the likely cause of the +0.90 mV at slow_cold.
 
 VCO pair
 --------
@@ -631,13 +639,13 @@ Input current with the controller off
    high-side array sees all of VIN. The VIN current is averaged over 2 to 3 us, and again over 5 to
    6 us after VDD has gone at 3 us. Both FETs stay off (gate drive below 0.1 uV).
 
-   =========  =====  ======  =====  ===================  ====================  ===================
-   Corner     VIN    VDD     Temp   VIN with EN low      VIN with VDD absent   VDD with EN low
-   =========  =====  ======  =====  ===================  ====================  ===================
-   tt         3.6 V  1.2 V   27 C   490 uA               489 uA                259 uA
-   slow_hot   3.6 V  1.14 V  85 C   1302 uA              1297 uA               180 uA
-   hot_vdd_high    3.6 V  1.26 V  85 C   1306 uA              1300 uA               244 uA
-   =========  =====  ======  =====  ===================  ====================  ===================
+   ============  =====  ======  =====  ===================  ====================  ===================
+   Corner        VIN    VDD     Temp   VIN with EN low      VIN with VDD absent   VDD with EN low
+   ============  =====  ======  =====  ===================  ====================  ===================
+   tt            3.6 V  1.2 V   27 C   490 uA               489 uA                259 uA
+   slow_hot      3.6 V  1.14 V  85 C   1302 uA              1297 uA               180 uA
+   hot_vdd_high  3.6 V  1.26 V  85 C   1306 uA              1300 uA               244 uA
+   ============  =====  ======  =====  ===================  ====================  ===================
 
    Nearly all of it is the high-side array, whose reverse current scales with its 2000 units. That
    array conducts only while the inductor current is negative, so it is the one to cut. At the corner

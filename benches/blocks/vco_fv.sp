@@ -22,15 +22,15 @@ CFM vfm 0 2f
 .include circuits/vcopair.spice
 
 * the pair alone, FVCO loaded by a copy of the VCDL1 input in place of the delay lines
-XP vdd 0 vref fb ibv range 0 0 0 0 ckr ckf vcopair
+XP vdd 0 vref fb ibv range rst rst 0 0 ckr ckf vcopair
 XL vdd 0 ckf vcdlin
 
 * phase detector input
 CPR ckr 0 10f
 
-* both rings start in phase
-.ic v(xp.xr.n1)=0 v(xp.xr.n2)={vdd/2} v(xp.xr.n3)=0 v(xp.xr.n4)={vdd/2} v(xp.xr.n5)=0
-.ic v(xp.xf.n1)=0 v(xp.xf.n2)={vdd/2} v(xp.xf.n3)=0 v(xp.xf.n4)={vdd/2} v(xp.xf.n5)=0
+* both rings start from their reset, as in vco_pair
+VRST rsts 0 pwl(0 {vdd} 1n {vdd} 1.2n 0)
+RRST rsts rst 100
 
 .control
 set num_threads=1
