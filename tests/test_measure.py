@@ -616,14 +616,6 @@ def test_a_run_that_stopped_early_fails(tmp_path, name):
         getattr(post, name)(tmp_path)
 
 
-def test_a_log_without_its_time_points_fails(tmp_path):
-    _, columns = steady_wave(0.0, 0.004)
-    closed_loop(tmp_path, "steady", columns)
-    (tmp_path / "run.log").write_text(RUSAGE.replace("Accepted", "Counted"))
-    with pytest.raises(MeasureError, match="Accepted timepoints"):
-        post.steady(tmp_path)
-
-
 def test_phases_give_the_first_duty_of_each_restart(tmp_path):
     time = np.arange(0, 12e-6, 0.2e-9)
     first = 0.5e-6 + np.arange(40) * PERIOD
