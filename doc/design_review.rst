@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading and hand calculation. Each row below is a
 case that broke the plan, what we changed, and the run that shows the change works. A second reading of
-the plan against the specification added rows 12 and 13, and a review of the first cut added rows 14 to 23. Runs named ``signoff run`` are part of CI; the
+the plan against the specification added rows 12 and 13, a review of the first cut added rows 14 to 23, and a review of the first closed loop that ran at every corner added rows 24 to 34. Runs named ``signoff run`` are part of CI; the
 ``make`` targets are own runs whose results are kept in the design notes.
 
 .. list-table::
@@ -93,8 +93,8 @@ the plan against the specification added rows 12 and 13, and a review of the fir
    * - 11
      - The CI time had no measured basis.
      - medium
-     - Run limits in the sign-off configuration: 40 minutes for ``steady``, 45 for ``load_step``, 60
-       for ``startup`` and 5 for a ``vco_pair`` sample or a ``bias_start`` run.
+     - Run limits in the sign-off configuration (``minutes`` of each bench), with room above the
+       slowest corner's run, and 5 minutes for a ``vco_pair`` sample or a ``bias_start`` run.
      - CI prints the analysis time of every bench run and its own wall time.
    * - 12
      - A delay line whose steered current vanishes below a common mode of 0.4 V loses a whole cycle of
@@ -172,6 +172,100 @@ the plan against the specification added rows 12 and 13, and a review of the fir
      - The pair is its own cell (``vcopair``), which the bench simulates with its real loads: both
        buffers, the VCDL1 input on the feedback side and its dummy on the reference side.
      - The CPU report of CI; about 11 CPU-s per sample at tt.
+   * - 24
+     - The start-up post took the run's last microsecond as the final value and returned zero when no
+       sample left the band, so a flat output, or one settling at 0.9 V, passed all three start-up rows.
+     - high
+     - Settling is judged against twice the final reference, and a last-microsecond mean outside the
+       regulation band fails the run.
+     - Unit tests: a flat output and an output at a wrong level fail, and a known settling time is
+       found within 0.1 us.
+   * - 25
+     - Phases were paired over as many periods as the shorter edge list, so an FVCO that stopped after a
+       few periods read a steady phase.
+     - high
+     - Every reference period of each released stretch is paired, and a period without its feedback
+       edge counts as a phase beyond one cycle.
+     - Unit tests: an FVCO that stops after two periods fails ``startup_phase_high``, and the fixture
+       has a feedback edge in every period.
+   * - 26
+     - The switching frequency spread from 7.0 to 14.6 MHz in the 10 MHz range (29 MHz at fast_cold in
+       the 20 MHz range), because the constant-gm core ran in moderate inversion.
+     - high
+     - The bias copies the swing of a replica of the ring's pull-up PMOS onto an rppd, so the ring
+       current follows v_s/R and the frequency follows 1/(R C). The delay lines take their current
+       from the same bias. VCDL2's pair is not yet degenerated with rsil, and the lines still take
+       0.93 to 1.02 of a period against 0.7 (pending rows vcdl-latency, vcdl-gain-spread and
+       kvco-spread).
+     - ``vco_pair --samples 0`` at the four corners gives 8.29 to 12.10 MHz and 16.24 to 24.76 MHz.
+       ``vco_fv`` at the crossed corners (sf, fs, 85 C at VIN 3.6 V with VDD 1.14 and 1.26 V) gives
+       9.71 to 10.29 MHz and 19.53 to 20.85 MHz. ``make fv`` runs f(V) and tau(V) at every corner.
+   * - 27
+     - The fixed-current sources cannot run at gm/I of 4 /V, and each offset remedy has a cost that the
+       plan did not budget.
+     - high
+     - Open. It belongs with the mismatch work, which measures the contributors one device group at a
+       time and then chooses between area and swapping.
+     - ``vco_pair`` row ``output_offset``, listed in the pending file.
+   * - 28
+     - An EN low shorter than the delay-line latency could leave an edge in the lines that released
+       RVCO early, and filtering such lows out turns them into a VREF drop.
+     - medium
+     - Every RSTF rise kicks a timer that holds FVCO in reset for about 250 ns after any EN low that
+       passes the filter, so both lines empty and the restart is a normal release. The first release
+       after power-up is not delayed. The output dip after a restart into a charged output waits for
+       the guard's low-side enable (pending row restart-precharged).
+     - ``make en-glitch`` (EN low for 20, 40, 60 and 120 ns at 150 mA) at tt: every restart came
+       from a fresh FVCO edge, at 0.072 to 0.077 of a cycle, with the phase within 0.072 to 0.402
+       and the output down to 0.777 V. At slow_cold it has run on the controller alone (FVCO held
+       for 167 to 235 ns against a line latency of 122 ns), not yet in the closed loop.
+   * - 29
+     - CI took 98 minutes and 570 CPU-minutes, with the extracted core, the guard and the model still to
+       come.
+     - high
+     - Run lengths follow the measured quiet times, the start-up runs 15 us, and the fast corners
+       switch 17% slower than before. The recipe was searched again (design notes, Where the time
+       points go): every recipe below 4400 Newton iterations per period either moved the output by
+       about 1 mV or stopped on a clamp diode, so the 3000 of the budget are not reached (pending rows
+       sim-cost and ci-time).
+     - CI prints the CPU, points and Newton iterations of each bench (``make cpu``) and its own wall
+       time. Each closed-loop post prints ``iterations_per_period``.
+   * - 30
+     - The planned run lengths were shorter than the quiet times at the slow corners.
+     - high
+     - RUNLENGTHS
+     - The quiet times that ``steady`` and ``load_step`` print, and the CPU report of CI.
+   * - 31
+     - The Schottky clamp arrays draw 0.26 mA from VIN at tt with the controller off.
+     - medium
+     - The standby current is a measured figure. The high-side array stays at 2000 units: cut to 250
+       it draws 61 uA at tt, but SW then peaks at 4.00 V at a release into a charged output, against
+       3.71 V, until the guard's low-side enable settles that release.
+     - ``make standby``: with EN low VIN draws 490 uA at tt, 1302 uA at slow_hot and 1306 uA at 85 C,
+       all at VIN 3.6 V (262 and 480 uA at the corners' own VIN), and the same with VDD absent.
+   * - 32
+     - The stress test gave both FETs the same swings, the settle tests accepted 1 to 8 us around a true
+       1.7 us, and the MOS count took an unknown subcircuit as zero.
+     - medium
+     - Distinct swings on every terminal, bounds of 0.1 us, and the count and CPU report fail on what
+       they cannot read.
+     - The unit tests themselves.
+   * - 33
+     - Documents disagreed on the run limits, the offset and the delay-line runs, and CI lacked patch.
+     - low
+     - One figure in one place with its run, the offset as 3 sigma, patch and the Python packages
+       installed by ``make setup`` (which ``make run`` and ``make test`` call) and by ``.ci/run``.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+   * - 34
+     - The start-up was not soft: the output rose to 0.64 V while twice VREF was about 0.16 V.
+     - medium
+     - The swing-replica bias of row 26 settles within 0.44 us of the supply ramp (1.5 us before), so
+       the reference ring's first period after the release is a normal one, and the controller alone
+       now releases at 0.050 to 0.063 of a cycle. In the closed loop at tt the first duty is still
+       0.116, because the feedback ring's second period after its reset is 12% long with its inputs
+       near 0 V (pending row first-duty).
+     - ``startup`` prints ``first_duty_cycles`` and ``vout_excursion_mv`` at every corner in both
+       ranges. STARTUPFIG
 
 What has been run
 -----------------
