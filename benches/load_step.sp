@@ -5,13 +5,12 @@
 .include harness.spice
 .include recipe.spice
 
-* Started near the working point, as the steady bench is, with 50 mA from EN. The step comes 2.5 us
-* after the corner's quiet time, and the slow corners share one step time, because only their
-* temperature differs. The run ends 10 us after the step, because the output creeps on after its
-* recovery (2.7 mV over the 2 us before 6 us after the step at tt), and the post needs it quiet over
-* the last 2 us (design notes, Run lengths).
+* Started near the working point, as the steady bench is, with 50 mA from EN. The step comes
+* 2.9 us after the longest quiet time measured, and the run ends 10 us after it, because the
+* output creeps on after its recovery and the post needs it quiet over the last 2 us (design
+* notes, Run lengths).
 .param vdd=1.2 vin=3.0 fsel=0
-.param tstep={vdd < 1.17 ? 14.5u : (vdd > 1.23 ? 12.6u : 10.5u)}
+.param tstep=15.5u
 .param tstop={tstep + 10u}
 .csparam tstop={tstop}
 

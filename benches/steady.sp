@@ -11,11 +11,9 @@
 * charge of every MOS sits on an inner node of the model that .ic cannot set (design notes,
 * Initial state from a saved run).
 .param vdd=1.2 vin=3.3 fsel=0 iload=150m
-* Each run ends 2.5 us after its corner's quiet time (design notes, Run lengths), which leaves the
-* 2 us window and 0.5 us of margin. The corners are told apart by their VDD, so slow_hot and
-* slow_cold share the longer of their two runs.
-.param tstop={fsel > 0.5 ? (vdd < 1.17 ? 12.1u : (vdd > 1.23 ? 9.3u : 8.3u))
-+ : (vdd < 1.17 ? 13.6u : (vdd > 1.23 ? 10.9u : 8.4u))}
+* The run outlasts the longest quiet time measured in its range by at least 2.7 us, which leaves
+* the 2 us window of the post (design notes, Run lengths).
+.param tstop={fsel > 0.5 ? 14u : 15u}
 .csparam tstop={tstop}
 
 XBOARD sw vout 0 board vout0=1.2

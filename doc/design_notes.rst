@@ -342,47 +342,52 @@ Where the time points go
    of edges per period, so the next cut has to come from fewer serial stages in the power path and
    fewer stages in the rings and delay lines, not from the step control.
 
+   With the swing-replica bias we tried the default ``trtol`` with ``chgtol=1e-16`` once more on the
+   fast corners, where the runs cost most (copies of the decks, eight runs on the machine). ``steady``
+   at fast_cold in the 20 MHz range stopped at 3.62 us with the step at 2.5e-21 s at node ``vin``, so
+   the decks keep ``trtol=3``. That is the third recorded attempt on the recipe, after the probe table
+   above and the whole runs of the table before it.
+
 Run lengths
-   Each closed-loop run is as long as its settling needs, and no longer. ``steady`` ends 2.5 us after
-   the quiet time of its corner, which leaves the 2 us window of the post and 0.5 us of margin.
-   ``load_step`` steps 2.5 us after its quiet time and ends 10 us after the step. ``startup`` runs
-   15 us, because its settling is judged against twice the reference and not against its own end. The
-   decks tell the corners apart by VDD, so slow_hot and slow_cold share the longer of their two
-   lengths. The quiet times are those of the runs in the table of Numerical recipe, so the lengths must
-   follow when the bias or the loop gains change.
+   Each closed-loop run must outlast its settling, and the release into a charged output at the start
+   of ``steady`` and ``load_step`` sets that. With the swing-replica bias and the restart timer the
+   first duty of that release fell from 0.1 to 0.2 of a cycle to about 0.06 to 0.14, so the integral
+   path has further to wind up and the quiet times moved. We measured them on copies of the decks run
+   longer (``steady`` to 18 us, ``load_step`` stepping at 16 us and ending at 26 us, one thread each,
+   eight runs on the machine), with ``signoff sim`` at the corner and range named.
 
-   =========  ======  =============  =============  =================  ===============  =======
-   Corner     Range   steady quiet   steady length  load_step quiet    load_step step   end
-   =========  ======  =============  =============  =================  ===============  =======
-   tt         10 MHz  5.9 us         8.4 us         8.0 us             10.5 us          20.5 us
-   slow_hot   10 MHz  11.1 us        13.6 us        12.0 us            14.5 us          24.5 us
-   slow_cold  10 MHz  10.7 us        13.6 us        8.2 us             14.5 us          24.5 us
-   fast_cold  10 MHz  8.4 us         10.9 us        10.1 us            12.6 us          22.6 us
-   tt         20 MHz  5.8 us         8.3 us
-   slow_hot   20 MHz  8.4 us         12.1 us
-   slow_cold  20 MHz  9.6 us         12.1 us
-   fast_cold  20 MHz  6.8 us         9.3 us
-   =========  ======  =============  =============  =================  ===============  =======
+   =========  ======  ==========================  ==========================  ==================
+   Corner     Range   ``steady`` quiet from       ``load_step`` quiet from    before the change
+   =========  ======  ==========================  ==========================  ==================
+   tt         10 MHz  9.71 us                     12.60 us                    5.9 and 8.0 us
+   slow_hot   10 MHz  8.56 us                     10.60 us                    11.1 and 12.0 us
+   slow_cold  10 MHz  12.29 us                    not run                     10.7 and 8.2 us
+   slow_hot   20 MHz  7.89 us                                                 8.4 us
+   =========  ======  ==========================  ==========================  ==================
 
-   The load step cannot end at its recovery plus 2 us. With the step at 10.5 us and the end at
-   16.5 us (``signoff sim signoff/nukphase.toml load_step --corner tt --at fsel=0``) the output was
-   back at 1.200 V 4 us after the step but then crept up to 1.2027 V, 2.65 mV over the last 2 us, and
-   the post failed the run. The old runs, which ended 10 us after the step, passed at every corner,
-   so the decks keep that. A ``steady`` run of 8.4 us at tt (the clamp trial of Power path, Input
-   current with the controller off) was quiet from 5.92 us, as before. A 15 us ``startup`` at tt
-   (the same trial) ran through, but the present post still asks for a quiet end and failed it with
-   3.4 mV over the last 2 us, so the 15 us run needs the post that judges settling against twice
-   VREF. The other corners have not run with their new lengths yet.
+   The other corners have not run since the change, so the decks take one length for every corner of
+   a range, with room above the longest quiet time measured: ``steady`` runs 15 us in the 10 MHz range
+   and 14 us in the 20 MHz range, and ``load_step`` steps at 15.5 us and ends 10 us later. The load
+   step cannot end at its recovery plus 2 us. With the step at 10.5 us and the end at 16.5 us (the
+   bench before the change, tt) the output was back at 1.200 V 4 us after the step but then crept up
+   to 1.2027 V, 2.65 mV over the last 2 us, and the post failed the run, so the end stays 10 us after
+   the step. ``startup`` runs 15 us, because its settling is judged against twice the reference and
+   not against its own end. A length per corner, told apart by VDD in the deck, would save about 10%
+   of the periods once every corner's quiet time is known.
 
-   At today's switching frequencies (7.0, 7.5 and 14.6 MHz at slow_hot, slow_cold and fast_cold in the
-   10 MHz range, about twice that in the 20 MHz range) the 20 runs of CI come to about 3870 periods
-   from time zero, against about 4800 before: 1230 in ``steady``, 890 in ``load_step`` and 1760 in
-   ``startup``. About 320 of them fall before the release at 1.16 us, when nothing switches, which
-   leaves about 3560 switching periods. At the 8 to 12.5 MHz of the frequency budget the totals are
-   about 3840 and 3520. With the CPU per microsecond of the last CI run the closed-loop runs would take
-   about 440 CPU-minutes, against 570, and the longest is still the start-up at fast_cold in the
-   20 MHz range (about 47 minutes). Sharing one length between the slow corners costs about 70
-   periods, and the start-up runs alone take almost half.
+   At the switching frequencies of the swing-replica bias the 20 runs of CI come to about 4350
+   periods from time zero (580 in ``steady`` at 10 MHz, 1100 at 20 MHz, 990 in ``load_step`` and
+   1760 in ``startup``), against the 3600 of the simulation budget and about 4800 before.
+
+Cost of a period on the present machine
+   The same runs cost far more CPU on the machine of these runs than in the last whole CI run. With
+   eight runs at once, ``steady`` at tt in the 10 MHz range took 159 CPU-s per simulated microsecond
+   (4786 Newton iterations per period), against 69.4 in the table of Numerical recipe with about
+   4400. The old netlist gave 162 on the same machine (``startup`` at tt, before the bias change), and
+   a ``vco_pair`` sample at tt took 14.4 CPU-s with three other runs on the machine and 19.1 with
+   eleven, so the machine is about 2.3 times slower per iteration, not busier. At that speed the 20
+   closed-loop runs take about 1100 CPU-minutes and CI would need about 140 minutes on 8 cores,
+   against the 120 that it may take.
 
 Bias
 ----
@@ -744,6 +749,19 @@ Slow swing at slow_hot in the 20 MHz range
    gains at slow_hot have not been measured, so the model cannot place this swing yet.
    The start-up post has since stopped asking for a quiet end (Posts), and this run has not been
    judged again with it.
+
+Regulation at slow_hot in the 20 MHz range
+   ``steady`` at slow_hot in the 20 MHz range (a copy of the deck run to 18 us, ``signoff sim
+   signoff/nukphase.toml steady --corner slow_hot --at fsel=1``) regulates at -13.29 mV, outside the
+   12 mV of the row, while it met the row before the bias change. The pair alone shows why: without
+   mismatch ``vco_pair`` gives -7.0 mV there (``--samples 0``), against -0.07 to +0.90 mV at the other
+   corners where it ran. The swing-replica bias puts slow_hot at 16.2 MHz instead of 13.8 MHz, and the
+   ring supply then sits near 0.86 V, so the 168/7 um fixed-current source has only about 0.28 V at
+   VDD 1.14 V and runs near triode, where the two rings' currents follow their unequal supplies. With
+   the fixed-current sources and their diode twice as wide (336/7 and 84/7 um, the same ratio) the pair
+   gives -3.6 mV at slow_hot in the 20 MHz range and all eight locked runs stay inside 8 to 12.5 MHz
+   and 16 to 25 MHz (fast_cold at 24.97 MHz), but the closed loop has not run with it, so it is not
+   taken yet.
 
 Slower release into a charged output
    With the first duty near 0.06 instead of 0.1 to 0.2, ``steady`` at tt in the 10 MHz range

@@ -199,7 +199,8 @@ the plan against the specification added rows 12 and 13, a review of the first c
        kvco-spread).
      - ``vco_pair --samples 0`` at the four corners gives 8.29 to 12.10 MHz and 16.24 to 24.76 MHz.
        ``vco_fv`` at the crossed corners (sf, fs, 85 C at VIN 3.6 V with VDD 1.14 and 1.26 V) gives
-       9.71 to 10.29 MHz and 19.53 to 20.85 MHz. ``make fv`` runs f(V) and tau(V) at every corner.
+       9.71 to 10.29 MHz and 19.53 to 20.85 MHz. ``make fv`` sweeps f(V) and tau(V) at every corner, and
+       has not run whole since the change (pending row fv-sweep).
    * - 27
      - The fixed-current sources cannot run at gm/I of 4 /V, and each offset remedy has a cost that the
        plan did not budget.
@@ -233,7 +234,11 @@ the plan against the specification added rows 12 and 13, a review of the first c
    * - 30
      - The planned run lengths were shorter than the quiet times at the slow corners.
      - high
-     - RUNLENGTHS
+     - Each run outlasts the longest quiet time measured in its range: ``steady`` 15 us in the 10 MHz
+       range and 14 us in the 20 MHz range, ``load_step`` stepping at 15.5 us and ending 10 us later,
+       and ``startup`` 15 us, its settling being judged against twice the reference. The release now
+       winds up from a smaller first duty, so the quiet times moved (9.71 us at tt, 12.29 us at
+       slow_cold) and the 20 runs come to about 4350 periods against 3600 (pending row run-lengths).
      - The quiet times that ``steady`` and ``load_step`` print, and the CPU report of CI.
    * - 31
      - The Schottky clamp arrays draw 0.26 mA from VIN at tt with the controller off.
@@ -265,34 +270,26 @@ the plan against the specification added rows 12 and 13, a review of the first c
        0.116, because the feedback ring's second period after its reset is 12% long with its inputs
        near 0 V (pending row first-duty).
      - ``startup`` prints ``first_duty_cycles`` and ``vout_excursion_mv`` at every corner in both
-       ranges. STARTUPFIG
+       ranges. At tt in the 10 MHz range the output rises to 0.304 V while twice VREF is 0.128 V
+       (0.64 V against 0.16 V before), and at slow_hot in the 20 MHz range the excursion is 94 mV.
 
 What has been run
 -----------------
 
-The closed-loop benches run in CI with the recipe of row 14. The last whole CI run (``.ci/run`` on a
-clean clone, 98 minutes on 8 cores, rows 11 and 21) ran every closed-loop run to its end. It met
-``regulation_typical`` at tt, ``ripple``, ``efficiency`` and ``controller_current`` at every corner
-where they apply, and every closed-loop row at every corner except start-up at slow_hot in the 20 MHz
-range, whose output still moves 3.8 mV over the last 2 us. ``vco_pair`` (rows 3 and 4) misses the
-offset row at every corner (3 sigma 52 to 83 mV), and its offset without mismatch is -0.30 mV at tt.
+CI has not run whole since the swing-replica bias, the restart timer and the new run lengths. On the
+machine of the last runs a closed-loop run costs about 2.3 times the CPU of the last CI run, so the
+whole CI would take about 140 minutes (rows 29 and 30, design notes, Cost of a period on the present
+machine). The last whole CI run (``.ci/run`` on a clean clone, 98 minutes on 8 cores) was made before
+these changes.
 
-Own runs (``signoff sim``, one run per core) of the benches as they are now meet the steady rows at
-every corner in both ranges, the load-step rows at every corner, and the start-up rows at every
-corner except slow_hot in the 20 MHz range, where the output still moves 3.8 mV over the last 2 us of
-the run (rows 2 and 10). The figures and the cost of each run are in the design notes (Numerical
-recipe). The test of row 1 reads a first duty of 0.21 of a cycle at tt, 0.13 at slow_hot, 0.20 at
-slow_cold and 0.09 at fast_cold in the 10 MHz range, and 0.12 at tt, 0.09 at slow_cold and 0.08 at
-fast_cold in the 20 MHz range: at tt and slow_cold above the 0.02 to 0.2 of the fix, and the output
-rises to about 0.64 V before the loop pulls it back to the ramp. ``make en-toggle`` (row 1) ran at tt:
-the restart dips the output to 0.755 V, and the phase stays within 0.078 to 0.459 cycles.
-``make supply-order`` (row 7) ran at tt: both FETs stay off in every order, and with VDD absent VIN
-draws 262 uA, the reverse current of the high-side clamp array (design notes, Power path). The own
-runs ``make en-early``, ``make vref-drop`` and ``make precharged`` wait for the guard and have not
-been run. ``vcdl_tau`` has been run on VCDL1 as it is now at tt, slow_cold and fast_cold in the 10 MHz
-range (row 12: from a common mode of 0 to 0.4 V its gain is 1.00 to 1.56 of its value at 0.6 V, and
-the delay at balance moves by at most 2.6%), on both lines at slow_hot in both ranges, and on VCDL2 at
-every corner before; ``vco_fv`` at tt and slow_cold over the input range and at fast_cold at 0.6 V;
-``vcdl_hold`` on VCDL1 as it is now at tt only (a held edge within 0.08 ns of its hold time). The power
-path alone (``power`` and ``reverse`` of the own configuration) runs to its end at every corner in
-both ranges.
+Own runs since the changes (``signoff sim`` on copies of the decks run longer, one thread each, eight
+runs on the machine) meet the steady rows at tt, slow_hot and slow_cold in the 10 MHz range, the
+load-step rows at tt and slow_hot (55.4 mV and 2.44 us, 62.1 mV and 4.05 us) and the start-up rows at
+tt in the 10 MHz range and slow_hot in the 20 MHz range. ``steady`` at slow_hot in the 20 MHz range
+misses the regulation row at -13.29 mV (design notes, Regulation at slow_hot in the 20 MHz range). The
+other closed-loop runs have not been made since the changes. ``vco_pair --samples 0`` ran at every
+locked corner in both ranges, ``vco_fv`` at the four crossed corners in both ranges, ``vcdl_tau`` at
+the four locked corners in the 10 MHz range, ``bias_start`` and ``bias_settle`` at the four locked
+corners, ``make en-glitch`` at tt and ``make standby`` at tt, slow_hot and 85 C at VIN 3.6 V. The
+mismatch runs of ``vco_pair`` and ``make fv`` as a whole have not been run since the bias change. The
+own runs ``make en-early``, ``make vref-drop`` and ``make precharged`` wait for the guard.

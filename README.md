@@ -25,34 +25,40 @@ nukphase is a synchronous buck converter for IHP SG13G2 whose compensator works 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) at the typical corner (tt, VDD 1.2 V, VIN 3.3 V, 27 C) unless a corner is named. The closed loop runs through its three benches at every corner in both ranges, at 45 to 113 CPU-s per simulated microsecond in the 10 MHz range and 85 to 190 in the 20 MHz range (own runs and the last CI run). It meets the steady, load-step and start-up rows at every corner, except start-up at slow_hot in the 20 MHz range, whose output still swings slowly at the end of its run. The steady and load-step benches start with the output charged and put their load on with EN, so each run begins with a release into a charged output, which sets their length (design notes, Loop). The pending list holds every open row with its best figure, and the design notes hold the record of each failure.
+Every figure below comes from the schematic (no block is drawn yet) at the typical corner (tt, VDD 1.2 V, VIN 3.3 V, 27 C) unless a corner is named. The bias copies the swing of a replica ring transistor onto an rppd, so the switching frequency stays within 8.29 to 12.10 MHz and 16.24 to 24.76 MHz over the four corners. CI has not run whole since that change. The closed-loop figures come from own runs of the sign-off benches on copies of their decks run longer (`signoff sim`, one thread each), which meet the steady, load-step and start-up rows wherever they ran, except regulation at slow_hot in the 20 MHz range (-13.29 mV against 12 mV). On the machine of these runs a closed-loop run costs about 2.3 times the CPU of the last CI run, so CI as a whole would take about 140 minutes (pending row ci-time). The pending list holds every open row with its best figure, and the design notes hold the record of each failure.
 
 | Figure | Value | Run |
 |---|---|---|
 | Output error at 150 mA (mean over a quiet 2 us, less twice the reference) | +0.01 mV (row at tt: within 6 mV) | `signoff sim signoff/nukphase.toml steady --corner tt --at fsel=0` |
 | Ripple over the same 2 us | 3.29 mV peak to peak (row: at most 10 mV) | same |
 | Efficiency and controller current | 88.2%, 0.185 mA (rows: at least 75%, at most 0.6 mA) | same |
-| Output quiet within 1 mV from | 9.7 us, the release being near 1.12 us | same |
-| Output error at slow_cold | -4.1 mV (row: within 12 mV), quiet only from 10.7 us | `signoff sim signoff/nukphase.toml steady --corner slow_cold --at fsel=0` |
-| Undershoot for the 50 to 200 mA step at VIN 3.0 V | 55.8 mV (row: at most 80 mV) | `signoff sim signoff/nukphase.toml load_step --corner tt` |
-| Recovery into 12 mV after the step | 2.4 us (row: at most 10 us) | same |
+| Output quiet within 1 mV from | 9.71 us, the release being near 1.12 us | same |
+| Output error at slow_hot and slow_cold | +2.78 and -4.21 mV (row: within 12 mV) | `steady --corner slow_hot,slow_cold --at fsel=0` |
+| Output error at slow_hot, 20 MHz range | -13.29 mV (row: within 12 mV, unmet) | `steady --corner slow_hot --at fsel=1` |
+| Undershoot for the 50 to 200 mA step at VIN 3.0 V | 55.4 mV (row: at most 80 mV), 62.1 at slow_hot | `signoff sim signoff/nukphase.toml load_step --corner tt,slow_hot` |
+| Recovery into 12 mV after the step | 2.44 us (row: at most 10 us), 4.05 at slow_hot | same |
 | Start-up settling from the start of the reference ramp | 10.35 us (row: at most 20 us) | `signoff sim signoff/nukphase.toml startup --corner tt --at fsel=0` |
 | Phase difference during start-up, from the release | 0.074 to 0.387 cycles (rows: 0 to 1), first duty 0.116 | same |
+| Start-up at slow_hot, 20 MHz range | settled in 10.10 us, phase 0.107 to 0.477, first duty 0.115, excursion above twice VREF 94 mV | `startup --corner slow_hot --at fsel=1` |
+| Newton iterations per switching period | 4786 at tt (budget: 3000), 4812 at slow_hot, 5219 at slow_cold | `steady` at each corner |
 | Power path alone at a fixed duty, 150 mA | efficiency 88.4% without the controller, dead times 0.52 and 1.28 ns | `signoff sim benches/own.toml power --corner tt --at fsel=0` |
+| VIN current with EN low, VIN 3.6 V | 490 uA at tt, 1302 uA at slow_hot, 1306 uA at 85 C with VDD 1.26 V (262 and 480 uA at the corners' own VIN) | `make standby` |
 | Bias output current, each of three | 4.59 uA (4.39 at slow_hot, 4.44 at slow_cold, 4.66 at fast_cold) | `signoff sim signoff/nukphase.toml bias_start`, all four corners |
 | Bias start-up after the 10 us supply ramp | 0 us at all four corners (row: at most 2 us) | same |
 | Bias within 1% after the 200 ns supply ramp of the closed-loop benches | 0.44 us (0.87 at slow_hot) | `signoff sim benches/own.toml bias_settle`, all four corners |
-| VCO frequency at 0.6 V | 10.03 MHz (8.29 to 12.10 over the four corners), 20.23 MHz in the 20 MHz range (16.24 to 24.76 where measured) | `signoff sim signoff/nukphase.toml vco_pair --samples 0 --at fsel=0,1`, all four corners |
-| VCO gain and f/K_VCO, 10 MHz range | 0.908 MHz/V, 11.05 V | `signoff sim signoff/nukphase.toml vco_pair --corner tt --samples 0 --at fsel=0` |
-| Pair offset without mismatch | 0.09 mV (check: within 2 mV) | same |
-| Output offset from 25 mismatch samples | sigma about 30 mV in both ranges (row: 24 mV at 3 sigma, unmet) | `signoff sim signoff/nukphase.toml vco_pair` |
+| VCO frequency at 0.6 V | 10.04 MHz (8.29 to 12.10 over the four corners), 20.23 MHz in the 20 MHz range (16.24 to 24.76) | `signoff sim signoff/nukphase.toml vco_pair --samples 0 --at fsel=0,1`, all four corners |
+| VCO gain and f/K_VCO, 10 MHz range | 0.916 MHz/V, 10.96 V | `signoff sim signoff/nukphase.toml vco_pair --corner tt --samples 0 --at fsel=0` |
+| Pair offset without mismatch | -0.19 mV (-7.0 at slow_hot in the 20 MHz range) | same |
+| Output offset from 25 mismatch samples | 3 sigma of 52 to 83 mV before the bias change (row: 24 mV, unmet), not run since | `signoff sim signoff/nukphase.toml vco_pair` |
 | VCDL1 delay and gain | 21.6 ns, 114 ns/V | `signoff sim benches/own.toml vcdl_tau --corner tt --at fsel=0` |
 | VCDL2 delay and gain | 71.0 ns, 801 ns/V | same |
 | Loop model with the tt block gains, 10 MHz, 150 mA | crossover 447 kHz, 61 degrees; closed-loop pair at 387 kHz, damping 0.65 | `python3 -m nukphase.loopmodel k_vco=0.908 k_vcdl1=114 tau1=21.6 k_vcdl2=801 tau2=71.0 f_sw=10.03` |
 
+The steady and load-step figures at tt, slow_hot and slow_cold come from runs of `steady` to 18 us and of `load_step` stepping at 16 us, the start-up figures from a 20 us run at tt and a 15 us run at slow_hot.
+
 ![Start-up at tt in the 10 MHz range](doc/startup_tt.png)
 
-Start-up on the 10 us reference ramp at tt in the 10 MHz range with a 50 mA load (`make run`, which runs `signoff sim signoff/nukphase.toml startup --corner tt --at fsel=0`). The loop is released at 0.21 of a cycle while the reference is still near zero, so the output rises to about 0.64 V before the loop pulls it back to the ramp.
+Start-up on the 10 us reference ramp at tt in the 10 MHz range with a 50 mA load, from the last CI run before the bias change (`make run`, which runs `signoff sim signoff/nukphase.toml startup --corner tt --at fsel=0`). The loop was released at 0.21 of a cycle while the reference was still near zero, so the output rose to about 0.64 V before the loop pulled it back to the ramp. With the swing-replica bias the release comes at 0.116 of a cycle and the output rises only to 0.30 V; the plot has not been made again.
 
 ## Setting up and running
 
@@ -73,7 +79,7 @@ make run      # the converter starting up at the typical corner: prints its figu
 make test     # what CI runs: unit tests, then signoff run on each configuration, the pending list and the cost of each bench
 ```
 
-`.ci/run` installs what is missing and then calls `make test`. The last whole CI run took 98 minutes on 8 cores (5865 s) and ended SIGNOFF OPEN. Its 20 closed-loop runs took 570 CPU-minutes, and all of them ran to their end. The start-up at fast_cold in the 20 MHz range alone took 62 minutes and began 35 minutes into the run, so CI is above the 60 minutes and 360 CPU-minutes that the architecture allows and far above the 30-minute aim of the specification (pending row ci-time). `make run` took 54 CPU-minutes with about seven other runs on the 8-core machine.
+`.ci/run` installs what is missing and then calls `make test`. The last whole CI run, before the bias change, took 98 minutes on 8 cores (5865 s) and ended SIGNOFF OPEN, with its 20 closed-loop runs at 570 CPU-minutes. On the machine of the latest runs the same runs cost about 2.3 times as much CPU, about 1100 CPU-minutes, which is above the 60 minutes and 360 CPU-minutes that the architecture allows and the 120 minutes that CI may take (pending row ci-time). `make run` took 54 CPU-minutes with about seven other runs on the 8-core machine.
 
 ## Layout of the repository
 
