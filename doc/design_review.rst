@@ -270,8 +270,8 @@ the plan against the specification added rows 12 and 13, a review of the first c
        0.116, because the feedback ring's second period after its reset is 12% long with its inputs
        near 0 V (pending row first-duty).
      - ``startup`` prints ``first_duty_cycles`` and ``vout_excursion_mv`` at every corner in both
-       ranges. At tt in the 10 MHz range the output rises to 0.304 V while twice VREF is 0.128 V
-       (0.64 V against 0.16 V before), and at slow_hot in the 20 MHz range the excursion is 94 mV.
+       ranges. At tt in the 10 MHz range the output rises at most 177 mV above twice VREF (about
+       480 mV before), and at slow_hot in the 20 MHz range 94 mV.
 
 What has been run
 -----------------

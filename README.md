@@ -38,7 +38,7 @@ Every figure below comes from the schematic (no block is drawn yet) at the typic
 | Undershoot for the 50 to 200 mA step at VIN 3.0 V | 55.4 mV (row: at most 80 mV), 62.1 at slow_hot | `signoff sim signoff/nukphase.toml load_step --corner tt,slow_hot` |
 | Recovery into 12 mV after the step | 2.44 us (row: at most 10 us), 4.05 at slow_hot | same |
 | Start-up settling from the start of the reference ramp | 10.35 us (row: at most 20 us) | `signoff sim signoff/nukphase.toml startup --corner tt --at fsel=0` |
-| Phase difference during start-up, from the release | 0.074 to 0.387 cycles (rows: 0 to 1), first duty 0.116 | same |
+| Phase difference during start-up, from the release | 0.074 to 0.387 cycles (rows: 0 to 1), first duty 0.116, excursion above twice VREF 177 mV | same |
 | Start-up at slow_hot, 20 MHz range | settled in 10.10 us, phase 0.107 to 0.477, first duty 0.115, excursion above twice VREF 94 mV | `startup --corner slow_hot --at fsel=1` |
 | Newton iterations per switching period | 4786 at tt (budget: 3000), 4812 at slow_hot, 5219 at slow_cold | `steady` at each corner |
 | Power path alone at a fixed duty, 150 mA | efficiency 88.4% without the controller, dead times 0.52 and 1.28 ns | `signoff sim benches/own.toml power --corner tt --at fsel=0` |
@@ -58,7 +58,7 @@ The steady and load-step figures at tt, slow_hot and slow_cold come from runs of
 
 ![Start-up at tt in the 10 MHz range](doc/startup_tt.png)
 
-Start-up on the 10 us reference ramp at tt in the 10 MHz range with a 50 mA load, from the last CI run before the bias change (`make run`, which runs `signoff sim signoff/nukphase.toml startup --corner tt --at fsel=0`). The loop was released at 0.21 of a cycle while the reference was still near zero, so the output rose to about 0.64 V before the loop pulled it back to the ramp. With the swing-replica bias the release comes at 0.116 of a cycle and the output rises only to 0.30 V; the plot has not been made again.
+Start-up on the 10 us reference ramp at tt in the 10 MHz range with a 50 mA load (`signoff sim signoff/nukphase.toml startup --corner tt --at fsel=0` with the 20 us deck, plotted by `python3 -m nukphase.plot startup RUN_FOLDER doc/startup_tt.png`; `make run` makes the same plot in build/). The loop is released at 0.116 of a cycle while the reference is still near zero, so the output rises to 0.33 V, at most 177 mV above twice VREF, before it follows the ramp. Before the bias change it was released at 0.21 of a cycle and rose to 0.64 V.
 
 ## Setting up and running
 
