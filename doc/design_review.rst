@@ -291,6 +291,5 @@ other closed-loop runs have not been made since the changes. ``vco_pair --sample
 locked corner in both ranges, ``vco_fv`` at the four crossed corners in both ranges, ``vcdl_tau`` at
 the four locked corners in the 10 MHz range, ``bias_start`` and ``bias_settle`` at the four locked
 corners, ``make en-glitch`` at tt and ``make standby`` at tt, slow_hot and 85 C at VIN 3.6 V. The
-mismatch runs of ``vco_pair`` ran at tt and fast_cold in both ranges (3 sigma of 70 to 89 mV), not
-at the slow corners, and ``make fv`` as a whole has not been run since the bias change. The
+mismatch runs of ``vco_pair`` ran at every corner in both ranges (sigma 23.5 to 32.2 mV), and ``make fv`` as a whole has not been run since the bias change. The
 own runs ``make en-early``, ``make vref-drop`` and ``make precharged`` wait for the guard.

@@ -49,7 +49,7 @@ Every figure below comes from the schematic (no block is drawn yet) at the typic
 | VCO frequency at 0.6 V | 10.04 MHz (8.29 to 12.10 over the four corners), 20.23 MHz in the 20 MHz range (16.24 to 24.76) | `signoff sim signoff/nukphase.toml vco_pair --samples 0 --at fsel=0,1`, all four corners |
 | VCO gain and f/K_VCO, 10 MHz range | 0.916 MHz/V, 10.96 V | `signoff sim signoff/nukphase.toml vco_pair --corner tt --samples 0 --at fsel=0` |
 | Pair offset without mismatch | -0.19 mV (-7.0 at slow_hot in the 20 MHz range) | same |
-| Output offset from 25 mismatch samples | 3 sigma of 88.8 mV at tt and 86.6 mV at fast_cold (row: 24 mV, unmet), 16.8 CPU-s a sample | `signoff sim signoff/nukphase.toml vco_pair --corner tt,fast_cold --at fsel=0,1` |
+| Output offset from 25 mismatch samples | sigma of 23.5 to 32.2 mV over the four corners in both ranges, 3 sigma up to 100.6 mV (row: 24 mV, unmet), 16.8 CPU-s a sample | `signoff sim signoff/nukphase.toml vco_pair --at fsel=0,1`, all four corners |
 | VCDL1 delay and gain | 21.6 ns, 114 ns/V | `signoff sim benches/own.toml vcdl_tau --corner tt --at fsel=0` |
 | VCDL2 delay and gain | 71.0 ns, 801 ns/V | same |
 | Loop model with the tt block gains, 10 MHz, 150 mA | crossover 447 kHz, 61 degrees; closed-loop pair at 387 kHz, damping 0.65 | `python3 -m nukphase.loopmodel k_vco=0.908 k_vcdl1=114 tau1=21.6 k_vcdl2=801 tau2=71.0 f_sw=10.03` |
