@@ -760,8 +760,11 @@ Regulation at slow_hot in the 20 MHz range
    VDD 1.14 V and runs near triode, where the two rings' currents follow their unequal supplies. With
    the fixed-current sources and their diode twice as wide (336/7 and 84/7 um, the same ratio) the pair
    gives -3.6 mV at slow_hot in the 20 MHz range and all eight locked runs stay inside 8 to 12.5 MHz
-   and 16 to 25 MHz (fast_cold at 24.97 MHz), but the closed loop has not run with it, so it is not
-   taken yet.
+   and 16 to 25 MHz (fast_cold at 24.97 MHz). In the closed loop with those sources (copies of the
+   deck run to 16 us, 10 MHz range) ``steady`` gives -0.99 mV, 3.22 mV, 88.18% and 0.186 mA at tt,
+   quiet from 7.51 us, and +1.40 mV, 2.73 mV and 88.65% at fast_cold, quiet from 7.69 us. The run at
+   slow_hot in the 20 MHz range had not ended when these notes were written, and the crossed corners
+   have not run with the wider sources, so they are not taken yet.
 
 Slower release into a charged output
    With the first duty near 0.06 instead of 0.1 to 0.2, ``steady`` at tt in the 10 MHz range
