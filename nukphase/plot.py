@@ -28,7 +28,7 @@ def find(source, name):
 def startup(source, out, title="Start-up on the reference ramp"):
     table = read_table(find(source, "startup.dat"), ["vout", "vref", "ckr", "ckd", "rstr"])
     time = table["time"] * 1e6
-    phases, edges, _ = phase_figures(table)
+    phases, edges, _, _ = phase_figures(table)
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(7, 5), dpi=100)
     upper.plot(time, table["vout"], label="VOUT", linewidth=0.8)
     upper.plot(time, 2 * table["vref"], label="2 x VREF", linewidth=0.8, linestyle="--")

@@ -76,24 +76,22 @@ def releases(table):
 
 
 def phase_figures(table):
-    """VCO phase of every reference period and its extremes, paired by count from the first reference edge after each release.
+    """VCO phase of every reference period, whole and by released stretch, and its extremes, paired by count from
+    the first reference edge after each release.
 
     A reset of the rings (EN low) ends the count, and it starts again at the next release, because the delay
     lines can still deliver an edge after the reset."""
     reference, feedback = clock_edges(table, "ckr"), clock_edges(table, "ckd")
-    phase, edges = [], []
-    for start, stop in releases(table):
-        stretch_phase, stretch_edges = pair_phases(reference, feedback, stop, release=start)
-        phase.append(stretch_phase)
-        edges.append(stretch_edges)
-    phase, edges = np.concatenate(phase), np.concatenate(edges)
+    pairs = [pair_phases(reference, feedback, stop, release=start) for start, stop in releases(table)]
+    stretches = [stretch_phase for stretch_phase, _ in pairs]
+    phase, edges = np.concatenate(stretches), np.concatenate([stretch_edges for _, stretch_edges in pairs])
     figures = {
         "phase_min_cycles": float(phase.min()),
         "phase_max_cycles": float(phase.max()),
         "first_duty_cycles": float(phase[0]),
         "cycles": len(phase),
     }
-    return phase, edges, figures
+    return phase, edges, figures, stretches
 
 
 def steady(folder):
@@ -187,13 +185,11 @@ def startup(folder):
 def phases(folder):
     """Phase extremes and output peak of an own run that disturbs the loop (EN, VREF or a charged output)."""
     table = closed_loop(folder, "phases", ["vout", "ckr", "ckd", "rstr"])
-    reference, feedback = clock_edges(table, "ckr"), clock_edges(table, "ckd")
-    restarts = {}
-    for number, (start, stop) in enumerate(releases(table)[1:], start=1):
-        phase, _ = pair_phases(reference, feedback, stop, release=start)
-        restarts[f"restart{number}_first_duty_cycles"] = float(phase[0])
+    _, _, figures, stretches = phase_figures(table)
+    restarts = {f"restart{number}_first_duty_cycles": float(stretch[0])
+                for number, stretch in enumerate(stretches[1:], start=1)}
     return {
-        **phase_figures(table)[2],
+        **figures,
         **restarts,
         "vout_max_v": float(table["vout"].max()),
         "vout_min_v": float(table["vout"].min()),
