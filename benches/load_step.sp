@@ -6,11 +6,11 @@
 .include recipe.spice
 
 * Started near the working point, as the steady bench is, with 50 mA from EN. The step comes
-* 2.9 us after the longest quiet time measured, and the run ends 10 us after it, because the
+* 3.1 us after the longest quiet time measured, and the run ends 10 us after it, because the
 * output creeps on after its recovery and the post needs it quiet over the last 2 us (design
 * notes, Run lengths).
 .param vdd=1.2 vin=3.0 fsel=0
-.param tstep=15.5u
+.param tstep=16.5u
 .param tstop={tstep + 10u}
 .csparam tstop={tstop}
 

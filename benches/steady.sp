@@ -11,9 +11,9 @@
 * charge of every MOS sits on an inner node of the model that .ic cannot set (design notes,
 * Initial state from a saved run).
 .param vdd=1.2 vin=3.3 fsel=0 iload=150m
-* The run outlasts the longest quiet time measured in its range by at least 2.7 us, which leaves
+* The run outlasts the longest quiet time measured in its range by at least 3.1 us, which leaves
 * the 2 us window of the post (design notes, Run lengths).
-.param tstop={fsel > 0.5 ? 14u : 15u}
+.param tstop={fsel > 0.5 ? 11u : 15.5u}
 .csparam tstop={tstop}
 
 XBOARD sw vout 0 board vout0=1.2

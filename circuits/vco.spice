@@ -2,8 +2,9 @@
 
 .subckt vco VDD VSS VIN VBP RANGEB HOLD RSTA RSTB OUT csize=25.67u
 
-* fixed current and input resistors into the ring supply
-XMS vs VBP VDD VDD sg13_lv_pmos w=168u l=7u ng=84
+* fixed current and input resistors into the ring supply; the source is 336/7 um so that it
+* stays in saturation with the ring supply near 0.86 V at VDD 1.14 V (slow_hot, 20 MHz range)
+XMS vs VBP VDD VDD sg13_lv_pmos w=336u l=7u ng=168
 XRV1 VIN vs VSS rppd w=0.5u l=445u
 XRV2 VIN rv2 VSS rppd w=0.5u l=253u
 * rv2 sits within a few mV of vs, near 0.7 V, where a PMOS alone switches it well

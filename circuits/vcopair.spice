@@ -17,7 +17,7 @@ XMI IBV IBV VSS VSS sg13_lv_nmos w=2u l=8u
 XMA vbp IBV VSS VSS sg13_lv_nmos w=4u l=8u ng=2
 XMB rb IBV VSS VSS sg13_lv_nmos w=6.2u l=8u ng=3
 XMS vbp RANGE rb VSS sg13_lv_nmos w=2u l=0.5u
-XMP vbp vbp VDD VDD sg13_lv_pmos w=42u l=7u ng=21
+XMP vbp vbp VDD VDD sg13_lv_pmos w=84u l=7u ng=42
 XIR rangeb RANGE VDD VSS sg13g2_inv_1
 
 * The FVCO input sees the divider's Thevenin resistance, two of its 5 kohm units, so the

@@ -387,7 +387,22 @@ Cost of a period on the present machine
    a ``vco_pair`` sample at tt took 14.4 CPU-s with three other runs on the machine and 19.1 with
    eleven, so the machine is about 2.3 times slower per iteration, not busier. At that speed the 20
    closed-loop runs take about 1100 CPU-minutes and CI would need about 140 minutes on 8 cores,
-   against the 120 that it may take.
+   against the 120 that it may take. The CI run on that netlist did not finish within its 120 minutes.
+
+   A later machine (8 cores, another CPU) ran ``steady`` at tt in the 10 MHz range at 85 CPU-s per
+   simulated microsecond with four other runs on it, and a 3 us cut of the deck at 46 alone, so the
+   cost per iteration moves by a factor of about three between the machines that CI may get and with
+   the load on them. The counts of this note are therefore the figures to compare.
+
+   Where an iteration goes: ``perf record`` on a 2 us cut of ``steady`` (tt, 10 MHz, alone) puts 61%
+   of the samples in the PSP model of the kit (``psp103.osdi``, 56% in its evaluation routine), 18% in
+   the maths library that it calls (``pow``, ``log``, ``exp``) and 17% in ngspice itself, which
+   includes the sparse solver. Each Newton iteration evaluates every MOS of the netlist, so the cost
+   of a period is close to the MOS count times the iterations, as the simulation budget counts it,
+   and the solver is not where the time goes: the same 3 us cut with ``.options klu`` took 88493
+   iterations and 161.8 s against 88572 and 173.5 s with the default solver (two runs at once), 7%
+   less. KLU is not taken, since only whole runs at every corner would show that its other pivoting
+   stops nowhere, and 7% does not bring CI within its budget.
 
 Bias
 ----
@@ -762,9 +777,11 @@ Regulation at slow_hot in the 20 MHz range
    gives -3.6 mV at slow_hot in the 20 MHz range and all eight locked runs stay inside 8 to 12.5 MHz
    and 16 to 25 MHz (fast_cold at 24.97 MHz). In the closed loop with those sources (copies of the
    deck run to 16 us, 10 MHz range) ``steady`` gives -0.99 mV, 3.22 mV, 88.18% and 0.186 mA at tt,
-   quiet from 7.51 us, and +1.40 mV, 2.73 mV and 88.65% at fast_cold, quiet from 7.69 us. The run at
-   slow_hot in the 20 MHz range had not ended when these notes were written, and the crossed corners
-   have not run with the wider sources, so they are not taken yet.
+   quiet from 7.51 us, and +1.40 mV, 2.73 mV and 88.65% at fast_cold, quiet from 7.69 us. The wider
+   sources are now in vco.spice and vcopair.spice. ``steady`` at slow_hot in the 20 MHz range with
+   them (``signoff sim signoff/nukphase.toml steady --corner slow_hot --at fsel=1``, the 14 us deck)
+   regulates at -1.98 mV, with 1.80 mV of ripple, 84.28% and 0.322 mA at 16.71 MHz, quiet from
+   6.66 us (7.89 us before). The crossed corners have not run with the wider sources.
 
 Slower release into a charged output
    With the first duty near 0.06 instead of 0.1 to 0.2, ``steady`` at tt in the 10 MHz range
@@ -811,7 +828,16 @@ Short EN lows
    the restarts came at 0.072, 0.077, 0.077 and 0.077 of a cycle. The phase stayed within 0.072 to
    0.402 cycles. The output fell to 0.777 V after a restart into the charged output, which needs the
    guard's low-side enable. The first release of that run, into the charged output with VREF at
-   0.6 V, came at 0.144 of a cycle. The slow_cold run has not been made.
+   0.6 V, came at 0.144 of a cycle.
+
+   At slow_cold (``signoff sim benches/own.toml en_glitch --corner slow_cold --at fsel=0``, with the
+   wider fixed-current sources of Loop, Regulation at slow_hot in the 20 MHz range) every EN low of
+   20, 40, 60 and 120 ns held RSTF for 385 to 391 ns, and RVCO was released 153 to 171 ns after RSTF
+   fell, against a line latency of about 122 ns there, so by an FVCO edge launched after the
+   release. The restarts came at 0.064, 0.065, 0.064 and 0.064 of a cycle, and the phase stayed
+   within 0.064 to 0.528 cycles. The output fell to 0.684 V after a restart into the charged output
+   and peaked at 1.305 V. The first release of that run, into the charged output, came at 0.323 of a
+   cycle.
 
 First duty after the release
    The start-up post read a first duty of 0.45 of a cycle at tt, where the release sequence was meant to

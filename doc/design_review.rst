@@ -218,8 +218,10 @@ the plan against the specification added rows 12 and 13, a review of the first c
        the guard's low-side enable (pending row restart-precharged).
      - ``make en-glitch`` (EN low for 20, 40, 60 and 120 ns at 150 mA) at tt: every restart came
        from a fresh FVCO edge, at 0.072 to 0.077 of a cycle, with the phase within 0.072 to 0.402
-       and the output down to 0.777 V. At slow_cold it has run on the controller alone (FVCO held
-       for 167 to 235 ns against a line latency of 122 ns), not yet in the closed loop.
+       and the output down to 0.777 V. At slow_cold (with the wider ring sources) FVCO was held for
+       385 to 391 ns, RVCO released 153 to 171 ns after RSTF fell against a line latency of about
+       122 ns, the restarts came at 0.064 to 0.065 of a cycle, the phase stayed within 0.064 to 0.528
+       and the output went down to 0.684 V.
    * - 29
      - CI took 98 minutes and 570 CPU-minutes, with the extracted core, the guard and the model still to
        come.
@@ -290,6 +292,6 @@ misses the regulation row at -13.29 mV (design notes, Regulation at slow_hot in 
 other closed-loop runs have not been made since the changes. ``vco_pair --samples 0`` ran at every
 locked corner in both ranges, ``vco_fv`` at the four crossed corners in both ranges, ``vcdl_tau`` at
 the four locked corners in the 10 MHz range, ``bias_start`` and ``bias_settle`` at the four locked
-corners, ``make en-glitch`` at tt and ``make standby`` at tt, slow_hot and 85 C at VIN 3.6 V. The
+corners, ``make en-glitch`` at tt and slow_cold and ``make standby`` at tt, slow_hot and 85 C at VIN 3.6 V. The
 mismatch runs of ``vco_pair`` ran at every corner in both ranges (sigma 23.5 to 32.2 mV), and ``make fv`` as a whole has not been run since the bias change. The
 own runs ``make en-early``, ``make vref-drop`` and ``make precharged`` wait for the guard.
