@@ -379,6 +379,49 @@ Run lengths
    periods from time zero (580 in ``steady`` at 10 MHz, 1100 at 20 MHz, 990 in ``load_step`` and
    1760 in ``startup``), against the 3600 of the simulation budget and about 4800 before.
 
+   With the wider fixed-current sources (Loop, Regulation at slow_hot in the 20 MHz range) we ran
+   the decks as they were (``steady`` 15 us and 14 us, ``load_step`` stepping at 15.5 us) at every
+   locked corner, with ``signoff sim signoff/nukphase.toml BENCH --corner CORNER --at fsel=RANGE``,
+   one thread each and nine or ten runs on the 8-core machine. The tt and fast_cold runs of
+   ``steady`` in the 10 MHz range are those of the note named, on copies run to 16 us.
+
+   =========  ==========================  ==========================  ==========================
+   Corner     ``steady``, 10 MHz          ``steady``, 20 MHz          ``load_step``
+   =========  ==========================  ==========================  ==========================
+   tt         -0.99 mV, quiet 7.51 us     +1.90 mV, quiet 5.74 us     55.6 mV, 2.57 us, 11.67 us
+   slow_hot   +3.15 mV, quiet 12.32 us    -1.98 mV, quiet 6.66 us     62.4 mV, 4.19 us, 13.40 us
+   slow_cold  -2.53 mV, quiet 9.57 us     -3.00 mV, quiet 7.82 us     48.3 mV, 2.17 us, 7.76 us
+   fast_cold  +1.40 mV, quiet 7.69 us     -2.59 mV, quiet 6.40 us     47.6 mV, 1.36 us, 7.69 us
+   =========  ==========================  ==========================  ==========================
+
+   The ``load_step`` column gives the undershoot, the recovery into 12 mV and the quiet time before
+   the step. Every row of these runs is met. At slow_hot in the 10 MHz range the release now
+   overshoots: the output rises from 1.17 V to 1.37 V (``steady``) and 1.40 V (``load_step``, 50 mA)
+   about 3 us after the release and rings back through 1.18 V, so both runs are quiet only from 12.3
+   and 13.4 us (8.6 and 10.6 us with the narrower sources). The pair's VCO gain there is 0.70 MHz/V
+   (``vco_pair --samples 0``), about what it was with the narrower sources (0.717), so a change of
+   the integral gain does not explain it, and it has not been traced further. The quiet time of
+   ``load_step`` at slow_hot left only 0.1 us between the end of its 2 us window and the step.
+
+   The decks now take the longest quiet time of their range plus 3.1 to 3.2 us: ``steady`` runs
+   15.5 us in the 10 MHz range and 11 us in the 20 MHz range, and ``load_step`` steps at 16.5 us and
+   ends 10 us later. The 20 runs then come to about 4190 periods (about 570 in ``steady`` at 10 MHz,
+   880 at 20 MHz, 980 in ``load_step`` and 1760 in ``startup``), still above the 3600 of the budget.
+   Ramping the reference from zero over 3 or 5 us with the output discharged, in place of the
+   charged release, does not shorten ``steady``: at tt in the 10 MHz range it was quiet from 9.79 and
+   11.44 us against 9.71 us with the charged release (copies of the deck with the narrower sources),
+   because each start ends on the same slow closed-loop pole, a time constant of about 1 us at tt,
+   which the loop model places at 127 kHz (Loop, Output rings near the compensator zeros).
+
+   That pole is the integral zero K_I / K_P drawn into the closed loop, so a smaller proportional
+   gain moves it up. The loop model with VCDL1's gain at 0.8 of its measured value and every other
+   gain as measured (``python3 -m nukphase.loopmodel`` with the gains of Delay lines, Delay lines
+   on the replica bias, and the pair's VCO gain of ``vco_pair --samples 0`` with the wider sources)
+   puts the slow real pole at 201 kHz instead of 115 at tt, 134 instead of 96 at slow_hot, 104
+   instead of 74 at slow_cold and 203 instead of 169 at fast_cold, with the margin at 59 to 70
+   degrees instead of 53 to 61 (the model's HPF time constant of 40 ns at every corner). This is a
+   model result only; no transistor run has been made with a smaller VCDL1 gain.
+
 Cost of a period on the present machine
    The same runs cost far more CPU on the machine of these runs than in the last whole CI run. With
    eight runs at once, ``steady`` at tt in the 10 MHz range took 159 CPU-s per simulated microsecond
@@ -392,7 +435,11 @@ Cost of a period on the present machine
    A later machine (8 cores, another CPU) ran ``steady`` at tt in the 10 MHz range at 85 CPU-s per
    simulated microsecond with four other runs on it, and a 3 us cut of the deck at 46 alone, so the
    cost per iteration moves by a factor of about three between the machines that CI may get and with
-   the load on them. The counts of this note are therefore the figures to compare.
+   the load on them. The counts of this note are therefore the figures to compare. On that later
+   machine the whole CI run of the netlist with the wider ring sources (``.ci/run`` on a clean clone)
+   took 73 minutes, with 450 CPU-minutes in its 20 closed-loop runs, about 3900 switching periods
+   from the releases at 4208 to 5286 Newton iterations each; ``steady`` at tt in the 10 MHz range
+   ran at 67.9 CPU-s per simulated microsecond there.
 
    Where an iteration goes: ``perf record`` on a 2 us cut of ``steady`` (tt, 10 MHz, alone) puts 61%
    of the samples in the PSP model of the kit (``psp103.osdi``, 56% in its evaluation routine), 18% in
@@ -403,6 +450,14 @@ Cost of a period on the present machine
    iterations and 161.8 s against 88572 and 173.5 s with the default solver (two runs at once), 7%
    less. KLU is not taken, since only whole runs at every corner would show that its other pivoting
    stops nowhere, and 7% does not bring CI within its budget.
+
+   The order of the runs sets CI's wall time as much as their sum. ``signoff run`` starts the runs
+   in the order of the rows of the locked limits, whatever the order of the benches in the
+   configuration: the 200 ``vco_pair`` samples, the four 10 MHz runs of ``steady`` and the four
+   ``load_step`` runs, then the eight ``startup`` runs, then the four 20 MHz runs of ``steady``
+   (seen in the process list of a whole CI run). So the start-up runs of the 20 MHz range, the
+   longest of all, begin only when the first eight runs have freed their cores. The configuration
+   once said that they start first; it does not.
 
 Bias
 ----
@@ -488,6 +543,74 @@ Frequency and VCO gain over the corners
    resistors are rppd too, so f/K_VCO holds within 10.0 to 12.8 V except at slow_hot in the 20 MHz
    range (14.2 V). K_VCO itself spreads 1.64 times in the 10 MHz range (fast_cold 30% above tt) and
    2.16 times in the 20 MHz range, outside the loop budget of 25% either way.
+
+f(V) and tau(V) with the wider ring sources
+   ``make fv`` as a whole, on the netlist with the wider fixed-current sources (the same sweeps, run
+   as ``signoff sim benches/own.toml vco_fv --corner CORNER --at vctl=0,0.1,...,0.7 --at fsel=0,1``
+   and ``vcdl_tau --corner CORNER --at fsel=0,1 --at stretch=S`` with S = 2 at the slow corners, one
+   thread each, four corners at a time, niced beside a whole CI run). The first table gives f in MHz
+   at each input level, both inputs at that level, and the range of K_VCO over the levels.
+
+   ============  =====  =====  =====  =====  =====  =====  =====  =====  =====  ===========
+   Corner        Range  0 V    0.1    0.2    0.3    0.4    0.5    0.6    0.7    K_VCO, MHz/V
+   ============  =====  =====  =====  =====  =====  =====  =====  =====  =====  ===========
+   tt            10      9.55   9.64   9.73   9.83   9.92  10.01  10.10  10.19  0.867-0.912
+   slow_hot      10      7.95   8.02   8.09   8.16   8.23   8.31   8.38   8.45  0.695-0.714
+   slow_cold     10      7.88   7.96   8.04   8.12   8.19   8.27   8.35   8.42  0.747-0.758
+   fast_cold     10     11.44  11.56  11.68  11.81  11.93  12.05  12.17  12.30  1.107-1.200
+   sf            10      9.20   9.30   9.39   9.49   9.58   9.67   9.77   9.86  0.856-0.953
+   fs            10      9.82   9.91  10.01  10.10  10.19  10.28  10.37  10.46  0.872-0.907
+   hot_vdd_high  10      9.50   9.58   9.67   9.76   9.85   9.94  10.02  10.11  0.811-0.891
+   hot_vdd_low   10      9.61   9.70   9.79   9.88   9.97  10.06  10.14  10.23  0.827-0.910
+   tt            20     19.38  19.55  19.73  19.91  20.09  20.27  20.45  20.62  1.689-1.790
+   slow_hot      20     15.89  16.02  16.16  16.29  16.42  16.55  16.68  16.81  1.225-1.269
+   slow_cold     20     16.52  16.68  16.84  16.99  17.15  17.31  17.46  17.62  1.342-1.612
+   fast_cold     20     23.50  23.74  23.99  24.24  24.48  24.73  24.97  25.21  2.318-2.437
+   sf            20     18.62  18.80  18.98  19.16  19.35  19.53  19.71  19.89  1.727-1.807
+   fs            20     20.00  20.18  20.36  20.53  20.71  20.88  21.06  21.23  1.609-1.845
+   hot_vdd_high  20     18.87  19.04  19.20  19.37  19.53  19.69  19.86  20.02  1.565-1.663
+   hot_vdd_low   20     18.98  19.15  19.31  19.48  19.64  19.81  19.97  20.13  1.523-1.693
+   ============  =====  =====  =====  =====  =====  =====  =====  =====  =====  ===========
+
+   At 0.6 V, the working point, every run is within 8 to 12.5 MHz and 16 to 25 MHz. Over the input
+   range the frequency leaves those bands at three places: 7.88 and 7.95 MHz at 0 V at slow_cold and
+   slow_hot in the 10 MHz range, 15.89 MHz at 0 V at slow_hot in the 20 MHz range and 25.21 MHz at
+   0.7 V at fast_cold in the 20 MHz range. The inputs sit near 0 V only at the start of the reference
+   ramp. f/K_VCO at 0.6 V is 10.4 to 11.8 V in the 10 MHz range and 10.4 to 13.7 V in the 20 MHz range.
+
+   The delay lines (``vcdl_tau``; delays at a common mode of 0.6 V, gains at 0, 0.2 and 0.6 V):
+
+   ============  =====  =======  =======  ====================  ======================
+   Corner        Range  VCDL1    VCDL2    K_VCDL1, ns/V         K_VCDL2, ns/V
+   ============  =====  =======  =======  ====================  ======================
+   tt            10     21.6 ns  71.0 ns  117, 179, 114         650, 1062, 801
+   slow_hot      10     26.8 ns  85.9 ns  114, 177, 118         598, 1012, 810
+   fast_cold     10     18.4 ns  62.7 ns  see below             see below
+   sf            10     22.9 ns  76.2 ns  132, 187, 125         764, 1110, 867
+   fs            10     20.7 ns  67.5 ns  107, 174, 107         591, 1040, 758
+   hot_vdd_high  10     21.1 ns  70.3 ns  114, 176, 101         672, 958, 692
+   hot_vdd_low   10     21.5 ns  69.9 ns  103, 164, 99          578, 970, 676
+   tt            20     21.6 ns  42.7 ns  119, 181, 115         277, 437, 401
+   slow_hot      20     26.8 ns  53.5 ns  114, 177, 118         269, 439, 426
+   fast_cold     20     18.4 ns  36.2 ns  147, 212, 126         342, 493, 474
+   fs            20     20.7 ns  41.1 ns  110, 176, 108         264, 453, 392
+   hot_vdd_high  20     21.1 ns  42.0 ns  115, 178, 101         255, 458, 343
+   hot_vdd_low   20     21.5 ns  42.5 ns  104, 167, 100         231, 425, 327
+   ============  =====  =======  =======  ====================  ======================
+
+   Three sweeps did not finish, and their failures are listed, not mended:
+
+   - slow_cold, both ranges: the run at a common mode of 0.2 V found no operating point ("Transient
+     op failed, timestep too small"), after the 0.6 V and 0 V runs had given 29.1 and 28.1 ns for
+     VCDL1 in the 10 MHz range. The bench gives no figure there, since its later measures rest on
+     that run.
+   - fast_cold in the 10 MHz range and sf in the 20 MHz range: at a common mode of 0.4 V one VCDL2
+     edge was not found within its window ("measure t2 out of interval"), so the line either
+     swallowed that edge or delayed it past the window; the other common modes gave their figures
+     (fast_cold, 10 MHz: VCDL2 62.7 ns and 920 ns/V at 0.6 V, 1412 ns/V at 0.2 V).
+
+   The two lines take 0.93 of a period at tt and 0.94 at slow_hot in the 10 MHz range, as before,
+   against the 0.7 of the budget, and K_VCDL2 still rises by about a third from 0.6 V to 0.2 V.
 
 Operating point with the replica bias
    ``vco_pair`` at slow_cold in the 20 MHz range found no operating point for its second run (FB
@@ -848,6 +971,34 @@ First duty after the release
    after the release, a slow first period while the ring supply charges. Released at 0.21 with the
    reference near zero, the output still rises to 0.64 V (period average) at 3.2 us before the integral
    path pulls it back to the ramp.
+
+First duty with the wider ring sources
+   With the fixed-current sources of the rings twice as wide (Loop, Regulation at slow_hot in the
+   20 MHz range) the release into the start-up ramp came back to a first duty of about 0.2 in the
+   10 MHz range. The whole CI run of that netlist (``.ci/run`` on a clean clone, ``startup`` at
+   every corner in both ranges) gave:
+
+   =========  ====================  ====================  ===================
+   Corner     First duty, 10 MHz    First duty, 20 MHz    Phase over the run
+   =========  ====================  ====================  ===================
+   tt         0.204 (540 mV)        0.106 (121 mV)        0.069 to 0.427
+   slow_hot   0.209 (481 mV)        0.171 (314 mV)        0.078 to 0.481
+   slow_cold  0.221 (508 mV)        0.123 (173 mV)        0.074 to 0.462
+   fast_cold  0.145 (391 mV)        0.083 (57 mV)         0.057 to 0.380
+   =========  ====================  ====================  ===================
+
+   The figure in brackets is the largest excursion of VOUT above twice VREF after the release. At
+   tt in the 10 MHz range the first duty was 0.116 and the excursion 177 mV with the narrower
+   sources, so the output again rises to 0.72 V at 3 us while twice VREF is near 0.2 V (README's
+   plot). Settling (10.2 to 11.7 us) and the phase rows hold at every corner. By reading, the wider
+   source puts twice the drain and overlap capacitance on the ring supply node and twice the gate
+   area on the shared bias line, so the ring supply takes longer to move from its held level to its
+   running level after the release, and the first periods of the two rings differ more. No run has
+   tested that reading. A source of the same W/L at half the length (168/3.5 um) would keep the
+   saturation margin at slow_hot with the capacitance of the narrower source, at the cost of a
+   larger threshold mismatch; it has not been run. We keep the wider sources, because the
+   regulation row is the specification's and the first duty is a budget of the design (pending row
+   first-duty).
 
 Posts
 -----

@@ -196,11 +196,13 @@ the plan against the specification added rows 12 and 13, a review of the first c
        current follows v_s/R and the frequency follows 1/(R C). The delay lines take their current
        from the same bias. VCDL2's pair is not yet degenerated with rsil, and the lines still take
        0.93 to 1.02 of a period against 0.7 (pending rows vcdl-latency, vcdl-gain-spread and
-       kvco-spread).
-     - ``vco_pair --samples 0`` at the four corners gives 8.29 to 12.10 MHz and 16.24 to 24.76 MHz.
-       ``vco_fv`` at the crossed corners (sf, fs, 85 C at VIN 3.6 V with VDD 1.14 and 1.26 V) gives
-       9.71 to 10.29 MHz and 19.53 to 20.85 MHz. ``make fv`` sweeps f(V) and tau(V) at every corner, and
-       has not run whole since the change (pending row fv-sweep).
+       kvco-spread). The fixed-current sources of the rings are twice as wide, so that they stay in
+       saturation at slow_hot in the 20 MHz range, where the narrower ones missed the regulation row
+       (-13.29 mV, now -1.98 mV).
+     - ``vco_pair --samples 0`` at the four corners gives 8.35 to 12.17 MHz and 16.68 to 24.97 MHz.
+       ``make fv`` at every locked and crossed corner (sf, fs, 85 C at VIN 3.6 V with VDD 1.14 and
+       1.26 V) gives 9.77 to 10.37 MHz and 19.71 to 21.06 MHz at 0.6 V at the crossed corners;
+       ``vcdl_tau`` gave no figures at slow_cold (pending row fv-sweep).
    * - 27
      - The fixed-current sources cannot run at gm/I of 4 /V, and each offset remedy has a cost that the
        plan did not budget.
@@ -232,15 +234,18 @@ the plan against the specification added rows 12 and 13, a review of the first c
        about 1 mV or stopped on a clamp diode, so the 3000 of the budget are not reached (pending rows
        sim-cost and ci-time).
      - CI prints the CPU, points and Newton iterations of each bench (``make cpu``) and its own wall
-       time. Each closed-loop post prints ``iterations_per_period``.
+       time. Each closed-loop post prints ``iterations_per_period``. The last whole CI run took 73
+       minutes and 450 CPU-minutes of closed-loop runs on 8 cores, at 4208 to 5286 iterations per
+       period.
    * - 30
      - The planned run lengths were shorter than the quiet times at the slow corners.
      - high
-     - Each run outlasts the longest quiet time measured in its range: ``steady`` 15 us in the 10 MHz
-       range and 14 us in the 20 MHz range, ``load_step`` stepping at 15.5 us and ending 10 us later,
-       and ``startup`` 15 us, its settling being judged against twice the reference. The release now
-       winds up from a smaller first duty, so the quiet times moved (9.71 us at tt, 12.29 us at
-       slow_cold) and the 20 runs come to about 4350 periods against 3600 (pending row run-lengths).
+     - Each run outlasts the longest quiet time measured in its range at every locked corner by 3.1
+       to 3.2 us: ``steady`` 15.5 us in the 10 MHz range and 11 us in the 20 MHz range, ``load_step``
+       stepping at 16.5 us and ending 10 us later, and ``startup`` 15 us, its settling being judged
+       against twice the reference. The longest quiet times are 12.32 us (``steady``) and 13.40 us
+       (``load_step``) at slow_hot in the 10 MHz range, and the 20 runs come to about 3900 periods
+       from the release against 3600 (pending row run-lengths).
      - The quiet times that ``steady`` and ``load_step`` print, and the CPU report of CI.
    * - 31
      - The Schottky clamp arrays draw 0.26 mA from VIN at tt with the controller off.
@@ -268,30 +273,28 @@ the plan against the specification added rows 12 and 13, a review of the first c
      - medium
      - The swing-replica bias of row 26 settles within 0.44 us of the supply ramp (1.5 us before), so
        the reference ring's first period after the release is a normal one, and the controller alone
-       now releases at 0.050 to 0.063 of a cycle. In the closed loop at tt the first duty is still
-       0.116, because the feedback ring's second period after its reset is 12% long with its inputs
-       near 0 V (pending row first-duty).
+       now releases at 0.050 to 0.063 of a cycle. In the closed loop at tt the first duty was
+       0.116. With the ring sources made twice as wide for row 26's regulation at slow_hot it is
+       0.204 again (0.145 to 0.221 in the 10 MHz range, 0.083 to 0.171 in the 20 MHz range), which
+       is still open (pending row first-duty).
      - ``startup`` prints ``first_duty_cycles`` and ``vout_excursion_mv`` at every corner in both
-       ranges. At tt in the 10 MHz range the output rises at most 177 mV above twice VREF (about
-       480 mV before), and at slow_hot in the 20 MHz range 94 mV.
+       ranges. In the whole CI run the output rises at most 540 mV above twice VREF at tt in the
+       10 MHz range (177 mV with the narrower sources) and 57 to 314 mV in the 20 MHz range.
 
 What has been run
 -----------------
 
-CI has not run whole since the swing-replica bias, the restart timer and the new run lengths. On the
-machine of the last runs a closed-loop run costs about 2.3 times the CPU of the last CI run, so the
-whole CI would take about 140 minutes (rows 29 and 30, design notes, Cost of a period on the present
-machine). The last whole CI run (``.ci/run`` on a clean clone, 98 minutes on 8 cores) was made before
-these changes.
+The whole CI ran once on the present netlist (``.ci/run`` on a clean clone with an empty HOME,
+73 minutes on 8 cores, SIGNOFF OPEN). It met every closed-loop row at every corner in both ranges:
+regulation within -3.00 to +3.15 mV (-0.99 mV at tt), the load step at 47.7 to 62.3 mV and 1.43 to
+4.26 us, start-up settling in 10.16 to 11.74 us with the phase within 0.057 to 0.481 cycles. The
+output offset under mismatch stays unmet (sigma 23.7 to 29.9 mV), and the first duty after the
+release is 0.083 to 0.221 against 0.04 to 0.1. After that run only documents, the pending list, the
+start-up plot and a comment of the configuration changed.
 
-Own runs since the changes (``signoff sim`` on copies of the decks run longer, one thread each, eight
-runs on the machine) meet the steady rows at tt, slow_hot and slow_cold in the 10 MHz range, the
-load-step rows at tt and slow_hot (55.4 mV and 2.44 us, 62.1 mV and 4.05 us) and the start-up rows at
-tt in the 10 MHz range and slow_hot in the 20 MHz range. ``steady`` at slow_hot in the 20 MHz range
-misses the regulation row at -13.29 mV (design notes, Regulation at slow_hot in the 20 MHz range). The
-other closed-loop runs have not been made since the changes. ``vco_pair --samples 0`` ran at every
-locked corner in both ranges, ``vco_fv`` at the four crossed corners in both ranges, ``vcdl_tau`` at
-the four locked corners in the 10 MHz range, ``bias_start`` and ``bias_settle`` at the four locked
-corners, ``make en-glitch`` at tt and slow_cold and ``make standby`` at tt, slow_hot and 85 C at VIN 3.6 V. The
-mismatch runs of ``vco_pair`` ran at every corner in both ranges (sigma 23.5 to 32.2 mV), and ``make fv`` as a whole has not been run since the bias change. The
-own runs ``make en-early``, ``make vref-drop`` and ``make precharged`` wait for the guard.
+Own runs on the same netlist: ``vco_pair --samples 0`` at every locked corner in both ranges,
+``make fv`` as a whole (``vcdl_tau`` gave no figures at slow_cold and missed one VCDL2 edge at two
+other corners, design notes, f(V) and tau(V) with the wider ring sources) and ``make en-glitch`` at
+slow_cold. Made on the netlist before the wider ring sources and not repeated: ``make en-glitch`` at
+tt, ``make standby``, ``bias_settle`` and the crossed-corner ``vco_fv`` runs at 0.6 V of the earlier
+table. The own runs ``make en-early``, ``make vref-drop`` and ``make precharged`` wait for the guard.
