@@ -425,8 +425,9 @@ Run lengths
    (``vcdl_tau`` at tt: 26, 30, 45 and 60 um give 106, 102, 88 and 77 ns/V against 114, with the
    delay at 21.3 to 21.5 ns), a copy of the netlist ran ``steady`` in the 10 MHz range quiet from
    8.80 us at tt (7.51 us as it is) and from 12.32 us at slow_hot (the same as it is), at -0.45 and
-   +4.35 mV. The long quiet times therefore come from the large error after the release, not from
-   the small-signal pole that the model places, and VCDL1 keeps its 20 um.
+   +4.35 mV, and ``load_step`` at slow_hot was still moving by 1.11 mV over its last 2 us, so the
+   post failed it. The long quiet times therefore come from the large error after the release, not
+   from the small-signal pole that the model places, and VCDL1 keeps its 20 um.
 
 Cost of a period on the present machine
    The same runs cost far more CPU on the machine of these runs than in the last whole CI run. With
