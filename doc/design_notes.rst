@@ -405,16 +405,17 @@ Run lengths
 
    The decks now take the longest quiet time of their range plus 3.1 to 3.2 us: ``steady`` runs
    15.5 us in the 10 MHz range and 11 us in the 20 MHz range, and ``load_step`` steps at 16.5 us and
-   ends 10 us later. The 20 runs then come to about 4190 periods (about 570 in ``steady`` at 10 MHz,
-   880 at 20 MHz, 980 in ``load_step`` and 1760 in ``startup``), still above the 3600 of the budget.
+   ends 10 us later. The 20 runs then come to about 4190 periods from time zero (about 570 in
+   ``steady`` at 10 MHz, 880 at 20 MHz, 980 in ``load_step`` and 1760 in ``startup``), and the
+   whole CI run counted 3914 from the releases, still above the 3600 of the budget.
    Ramping the reference from zero over 3 or 5 us with the output discharged, in place of the
    charged release, does not shorten ``steady``: at tt in the 10 MHz range it was quiet from 9.79 and
-   11.44 us against 9.71 us with the charged release (copies of the deck with the narrower sources),
-   because each start ends on the same slow closed-loop pole, a time constant of about 1 us at tt,
-   which the loop model places at 127 kHz (Loop, Output rings near the compensator zeros).
+   11.44 us against 9.71 us with the charged release (copies of the deck with the narrower sources).
+   Each start ends on a tail with a time constant of about 1 us at tt, near the slow closed-loop
+   pole that the loop model places at 115 to 127 kHz (Loop, Output rings near the compensator zeros).
 
-   That pole is the integral zero K_I / K_P drawn into the closed loop, so a smaller proportional
-   gain moves it up. The loop model with VCDL1's gain at 0.8 of its measured value and every other
+   In the model that pole is the integral zero K_I / K_P drawn into the closed loop, so a smaller
+   proportional gain moves it up. The loop model with VCDL1's gain at 0.8 of its measured value and every other
    gain as measured (``python3 -m nukphase.loopmodel`` with the gains of Delay lines, Delay lines
    on the replica bias, and the pair's VCO gain of ``vco_pair --samples 0`` with the wider sources)
    puts the slow real pole at 201 kHz instead of 115 at tt, 134 instead of 96 at slow_hot, 104
@@ -1000,8 +1001,8 @@ First duty with the wider ring sources
    plot). Settling (10.2 to 11.7 us) and the phase rows hold at every corner. By reading, the wider
    source puts twice the drain and overlap capacitance on the ring supply node and twice the gate
    area on the shared bias line, so the ring supply takes longer to move from its held level to its
-   running level after the release, and the first periods of the two rings differ more. No run has
-   tested that reading. A source of the same W/L at half the length (168/3.5 um) would keep the
+   running level after the release, and the first periods of the two rings differ more. The run
+   below tested that reading in part. A source of the same W/L at half the length (168/3.5 um) would keep the
    saturation margin at slow_hot with the capacitance of the narrower source, at the cost of a
    larger threshold mismatch. We tried it on a copy of the netlist (source 168/3.5 um, its diode
    42/3.5 um, ``signoff sim signoff/nukphase.toml BENCH`` on the copy, one thread each):
