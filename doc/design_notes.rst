@@ -449,6 +449,35 @@ Cost of a period on the present machine
    from the releases at 4208 to 5286 Newton iterations each; ``steady`` at tt in the 10 MHz range
    ran at 67.9 CPU-s per simulated microsecond there.
 
+   Cost of each closed-loop run of that CI run (``make cpu`` and the posts; points and Newton
+   iterations per switching period, CPU of the whole run with up to eight runs on the machine).
+   Every run reached its end.
+
+   ==========  =========  =====  ======  ==========  ======  ========
+   Bench       Corner     Range  Points  Iterations  CPU-s   CPU-s/us
+   ==========  =========  =====  ======  ==========  ======  ========
+   steady      tt         10       1037        4837    1053      67.9
+   steady      slow_hot   10       1044        4795     839      54.2
+   steady      slow_cold  10       1137        5247     923      59.5
+   steady      fast_cold  10       1012        4654    1255      80.9
+   steady      tt         20        928        4291    1247     113.4
+   steady      slow_hot   20        932        4274    1000      90.9
+   steady      slow_cold  20       1000        4591    1113     101.2
+   steady      fast_cold  20        953        4397    1500     136.4
+   load_step   tt         10       1049        4883    1896      71.6
+   load_step   slow_hot   10       1009        4634    1518      57.3
+   load_step   slow_cold  10       1096        5068    1626      61.4
+   load_step   fast_cold  10       1035        4763    2217      83.7
+   startup     tt         10       1049        4861    1022      68.2
+   startup     slow_hot   10       1021        4661     786      52.4
+   startup     slow_cold  10       1149        5286     845      56.3
+   startup     fast_cold  10       1083        4997    1174      78.3
+   startup     tt         20        949        4408    1837     122.5
+   startup     slow_hot   20        915        4208    1410      94.0
+   startup     slow_cold  20       1003        4611    1565     104.4
+   startup     fast_cold  20        974        4490    2148     143.2
+   ==========  =========  =====  ======  ==========  ======  ========
+
    Where an iteration goes: ``perf record`` on a 2 us cut of ``steady`` (tt, 10 MHz, alone) puts 61%
    of the samples in the PSP model of the kit (``psp103.osdi``, 56% in its evaluation routine), 18% in
    the maths library that it calls (``pow``, ``log``, ``exp``) and 17% in ngspice itself, which
