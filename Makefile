@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build test unit signoff pending cpu count run clean fv vco-hold blocks en-early vref-drop en-toggle en-glitch precharged supply-order standby
+.PHONY: all setup build test unit signoff pending cpu count run clean fv vco-hold blocks en-early vref-drop en-toggle en-glitch precharged supply-order standby release
 
 all: test
 
@@ -98,6 +98,9 @@ supply-order: build
 # VIN current with EN low and with VDD absent, at the highest VIN
 standby: build
 	$(OWN) standby --corner tt,slow_hot,hot_vdd_high --at vin=3.6 -j 1
+
+release: build
+	$(OWN) release --corner tt,slow_hot,slow_cold,fast_cold --at fsel=0,1 -j 1
 
 clean:
 	rm -rf build

@@ -6,11 +6,12 @@
 .include recipe.spice
 
 * Started near the working point, as the steady bench is, with 50 mA from EN. The step comes
-* 3.1 us after the longest quiet time measured, and the run ends 10 us after it, because the
-* output creeps on after its recovery and the post needs it quiet over the last 2 us (design
-* notes, Run lengths).
+* at least 3.1 us after the longest quiet time measured in its corner group (the slow corners at
+* VDD 1.14 V, or tt and fast_cold), and the run ends 10 us after it, because the output creeps
+* on after its recovery and the post needs it quiet over the last 2 us (design notes, Run
+* lengths).
 .param vdd=1.2 vin=3.0 fsel=0
-.param tstep=16.5u
+.param tstep={vdd < 1.17 ? 17.7u : 12.3u}
 .param tstop={tstep + 10u}
 .csparam tstop={tstop}
 

@@ -6,7 +6,11 @@
 .include recipe.spice
 
 .param vdd=1.2 vin=3.3 fsel=0
-.param tref=1.5u tramp=10u tstop=15u
+* The run ends 3.5 us after the ramp, and 6 us after it at the slow corners (VDD 1.14 V) in the
+* 10 MHz range, where the output peaks 15 mV above twice VREF at 15 us and is back within 12 mV of
+* it from about 16.1 us (design notes, Run lengths). The post judges the last microsecond.
+.param tref=1.5u tramp=10u
+.param tstop={fsel > 0.5 ? 15u : (vdd < 1.17 ? 17.5u : 15u)}
 .csparam tstop={tstop}
 
 XBOARD sw vout 0 board

@@ -11,9 +11,11 @@
 * charge of every MOS sits on an inner node of the model that .ic cannot set (design notes,
 * Initial state from a saved run).
 .param vdd=1.2 vin=3.3 fsel=0 iload=150m
-* The run outlasts the longest quiet time measured in its range by at least 3.1 us, which leaves
-* the 2 us window of the post (design notes, Run lengths).
-.param tstop={fsel > 0.5 ? 11u : 15.5u}
+* The run outlasts the longest quiet time measured in its range and corner group by at least
+* 3.1 us, which leaves the 2 us window of the post (design notes, Run lengths). The slow corners
+* (VDD 1.14 V) go quiet up to 4 us later than tt and fast_cold, so they run longer; a corner
+* that goes quiet later than its length allows fails the post, it is not cut short.
+.param tstop={fsel > 0.5 ? (vdd < 1.17 ? 12.8u : 9.7u) : (vdd < 1.17 ? 17u : 13.6u)}
 .csparam tstop={tstop}
 
 XBOARD sw vout 0 board vout0=1.2

@@ -1009,6 +1009,17 @@ First duty after the release
    reference near zero, the output still rises to 0.64 V (period average) at 3.2 us before the integral
    path pulls it back to the ramp.
 
+   With the replica bias (the bias settles within 1% in 0.44 us at tt, against 1.5 us) the controller
+   alone with FB at VREF releases at 0.050 to 0.063 of a cycle (Short EN lows). ``startup`` at tt in
+   the 10 MHz range (``signoff sim signoff/nukphase.toml startup --corner tt --at fsel=0``) still
+   gives 0.116, with both inputs near 0 V. The first CKR edge comes 112.9 ns after the release, 0.996
+   of the reference period there (113.4 ns), but the feedback ring's second period after its own
+   release is 126.3 ns, before it falls to 114.7 and 109.7 ns. So the first duty now rests on how
+   fast the feedback ring settles after its reset, not on the reference ring. The output rises to
+   0.304 V at 2.56 us while twice VREF is 0.128 V (0.64 V at 3.2 us before). Settling is 10.35 us and
+   the phase stays within 0.074 to 0.387 cycles. The run took 1040 accepted points per period with
+   84414 rejected, and 898045 Newton iterations.
+
 First duty with the wider ring sources
    With the fixed-current sources of the rings twice as wide (Loop, Regulation at slow_hot in the
    20 MHz range) the release into the start-up ramp came back to a first duty of about 0.2 in the
@@ -1051,6 +1062,51 @@ First duty with the wider ring sources
    specification's and the first duty is a budget of the design (pending row first-duty). What sets
    the slow mode at slow_hot with the shorter source has not been traced.
 
+Reference line still settling at the release
+   The reading of the previous note was wrong. A controller bench at the inputs of the start-up
+   release (``release``: bias, core, phase detector and sequencer, VREF and FB at 0 V, EN 0.8 us
+   after the 200 ns supply ramp, the closed-loop recipe; ``signoff sim benches/own.toml release
+   --corner CORNER --at fsel=0,1``) shows both rings slow for the first microsecond after the
+   release and speeding up together, and the gate line ``vbp`` of the fixed-current sources still
+   falling. That line carries about 5300 um2 of gate (the two 336/7 um sources and their 84/7 um
+   diode), and it starts at VDD, because its gate capacitance is to VDD. The IBV mirror
+   gave the diode about 9 uA at tt, so the line slewed down for about a microsecond, and at slow_hot,
+   where the bias itself comes up later, it was still 120 mV above its working level at the
+   release. By reading, the feedback ring runs a period before the reference ring is released, so
+   the two rings meet the changing current at different points of their cycle, and the table below
+   shows the first duty growing with what is left. The source of half the length (previous note) had a quarter of the gate area, which is
+   why it released at 0.057.
+
+   Two changes in vcopair.spice mend it. The reference diode is now a full copy of a source (336/7 um,
+   1:1 instead of 1:4) fed with four times the current, 8 and 12.3 units of a 1/4 um IBV diode
+   instead of 2 and 3.1 units of 2/8 um, so the ring currents are the same and the line has four
+   times the current to settle with. And a power-up pull-down holds ``vbp`` below its working level
+   while IBV is still low, so that the line then settles from below, where the diode answers with
+   a large current, rather than slewing down from VDD. The range mirror went from 12.4 to 12.3 units
+   so that fast_cold stays below 25 MHz in the 20 MHz range. The controller current rises by the
+   extra diode current, from 0.186 to 0.214 mA at tt in the 10 MHz range (row: 0.6 mA).
+
+   ``release`` before and after, first duty and the millivolts that ``vbp`` still had to fall at the
+   release:
+
+   =========  ==================  ==================  ==================  ==================
+   Corner     10 MHz, before      10 MHz, after       20 MHz, before      20 MHz, after
+   =========  ==================  ==================  ==================  ==================
+   tt         0.246, 61.4 mV      0.056, 0.0 mV       0.112, 19.6 mV      0.080, 0.1 mV
+   slow_hot   0.255, 120.5 mV     0.068, 1.9 mV       0.200, 56.3 mV      0.091, 1.5 mV
+   slow_cold  0.257, 85.8 mV      0.041, 0.0 mV       0.190, 41.1 mV      0.062, -0.1 mV
+   fast_cold  0.162, 35.3 mV      0.044, 0.0 mV       0.096, 16.7 mV      0.066, 0.0 mV
+   =========  ==================  ==================  ==================  ==================
+
+   ``vco_pair --samples 0`` then gives 8.32 to 12.22 MHz and 16.58 to 24.91 MHz over the four
+   corners (tt 10.11 and 20.35 MHz), with offsets of -1.47 to +2.19 mV and K_VCO of 0.708 to 1.202
+   MHz/V in the 10 MHz range (``signoff sim signoff/nukphase.toml vco_pair --samples 0 --corner
+   tt,slow_hot,slow_cold,fast_cold --at fsel=0,1``). In the closed loop ``startup`` releases at 0.042
+   to 0.068 of a cycle in the 10 MHz range and 0.064 to 0.088 in the 20 MHz range, and the output
+   rises at most 10 to 31 mV above twice VREF (540 mV before at tt), so the start-up now follows its
+   ramp (README's plot). The low phase of the start-up runs fell with it, to 0.027 cycles at
+   slow_cold and fast_cold in the 10 MHz range, still above zero without the guard.
+
 Posts
 -----
 
@@ -1084,13 +1140,3 @@ Missing block counted as zero MOS
    capacitors, diodes, bipolars and taps). In the same way ``nukphase.cpu`` dropped a log without its
    analysis time. It now fails on any run without its ``rusage all`` figures, and prints accepted points
    and Newton iterations beside the CPU seconds of each bench.
-   With the replica bias (the bias settles within 1% in 0.44 us at tt, against 1.5 us) the controller
-   alone with FB at VREF releases at 0.050 to 0.063 of a cycle (Short EN lows). ``startup`` at tt in
-   the 10 MHz range (``signoff sim signoff/nukphase.toml startup --corner tt --at fsel=0``) still
-   gives 0.116, with both inputs near 0 V. The first CKR edge comes 112.9 ns after the release, 0.996
-   of the reference period there (113.4 ns), but the feedback ring's second period after its own
-   release is 126.3 ns, before it falls to 114.7 and 109.7 ns. So the first duty now rests on how
-   fast the feedback ring settles after its reset, not on the reference ring. The output rises to
-   0.304 V at 2.56 us while twice VREF is 0.128 V (0.64 V at 3.2 us before). Settling is 10.35 us and
-   the phase stays within 0.074 to 0.387 cycles. The run took 1040 accepted points per period with
-   84414 rejected, and 898045 Newton iterations.
