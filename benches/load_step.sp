@@ -6,12 +6,13 @@
 .include recipe.spice
 
 * Started near the working point, as the steady bench is, with 50 mA from EN. The step comes
-* at least 3.1 us after the longest quiet time measured in its corner group (the slow corners at
-* VDD 1.14 V, or tt and fast_cold), and the run ends 10 us after it, because the output creeps
-* on after its recovery and the post needs it quiet over the last 2 us (design notes, Run
-* lengths).
+* 3.2 us after the longest quiet time measured (slow_hot), and the run ends 10 us after it,
+* because the output creeps on after its recovery and the post needs it quiet over the last
+* 2 us. One step time serves every corner: at tt a step at 12.3 us, 3.2 us after the quiet time
+* of a longer copy, came before the output was quiet, because the release at the start of the
+* run goes differently with the run length (design notes, Run lengths).
 .param vdd=1.2 vin=3.0 fsel=0
-.param tstep={vdd < 1.17 ? 17.7u : 12.3u}
+.param tstep=17.7u
 .param tstop={tstep + 10u}
 .csparam tstop={tstop}
 

@@ -430,6 +430,60 @@ Run lengths
    post failed it. The long quiet times therefore come from the large error after the release, not
    from the small-signal pole that the model places, and VCDL1 keeps its 20 um.
 
+   With the reference line settled at the release (Loop, Reference line still settling at the
+   release) the charged release starts at 0.04 to 0.09 of a cycle instead of 0.1 to 0.2, so the
+   integral path again has further to wind up, and the quiet times moved once more. We measured
+   them on copies of the decks run longer (``steady`` to 18 us in the 10 MHz range and 14 us in the
+   20 MHz range, ``load_step`` stepping at 18 us), with ``signoff sim`` on a configuration per run,
+   one thread each and eight runs on the machine:
+
+   =========  ==========================  ==========================  ==========================
+   Corner     ``steady``, 10 MHz          ``steady``, 20 MHz          ``load_step``
+   =========  ==========================  ==========================  ==========================
+   tt         -1.05 mV, quiet 10.51 us    +0.51 mV, quiet 6.43 us     51.0 mV, 2.17 us, 9.12 us
+   slow_hot   +2.96 mV, quiet 11.90 us    -2.32 mV, quiet 9.35 us     62.0 mV, 4.14 us, 14.53 us
+   slow_cold  -4.25 mV, quiet 13.89 us    -4.43 mV, quiet 9.71 us     48.2 mV, 2.22 us, 12.81 us
+   fast_cold  +0.97 mV, quiet 9.69 us     -2.14 mV, quiet 6.56 us     42.7 mV, 1.24 us, 9.04 us
+   =========  ==========================  ==========================  ==========================
+
+   Every row is met in these runs. The output now dips to 0.89 to 0.92 V after the charged release
+   (``load_step``, 50 mA) before the integral path has wound up, and the slow corners, at VDD
+   1.14 V, go quiet 1.4 to 5.5 us later than tt and fast_cold. The overshoot to 1.40 V after the
+   release at slow_hot is gone: ``load_step`` there peaks at 1.209 V (period average). The decks therefore take their length
+   from the corner group, told apart by VDD: the longest quiet time of the group in the range plus
+   at least 3.1 us. ``steady`` runs 13.6 us (tt, fast_cold) and 17 us (slow) in the 10 MHz range
+   and 9.7 and 12.8 us in the 20 MHz range. A corner that goes quiet later than its length allows
+   fails the post; it is not cut short.
+
+   ``load_step`` first stepped at 12.3 us at tt and fast_cold and at 17.7 us at the slow corners.
+   In the whole CI run that followed, ``load_step`` at tt failed: its output was never quiet for
+   2 us before the step. The run is not the run of the table with an earlier step. Its time points
+   differ from the first nanoseconds on (the first CKR edges by about 15 ps). By reading of ngspice's
+   transient routine, the run length sets the step that it saves for the first breakpoint (a
+   fiftieth of the run), and the charged release amplifies such a difference: the output
+   dipped to 0.873 V instead of 0.905 V, peaked at 1.2063 V at 10.5 us and still fell by more than
+   1 mV in every 2 us window before 12.3 us. ``load_step`` at fast_cold, also shortened, passed
+   but moved too (quiet from 9.20 instead of 9.04 us, 47.7 instead of 42.7 mV). The other runs gave
+   the figures of the table to the last digit: ``steady`` at every corner in both ranges, some of
+   them 4 us shorter than their copies, and ``load_step`` at slow_hot and slow_cold. A quiet time
+   measured on a copy of a deck with another length is therefore only a guide near a release, and
+   ``load_step`` now steps at 17.7 us at every corner. Run alone on that deck (``signoff sim
+   signoff/nukphase.toml load_step --corner tt,fast_cold --at fsel=0 --at vin=3.0``, two runs at
+   once), tt went quiet from 13.67 us (9.12 us on the copy of the table) and gave 55.2 mV and
+   2.57 us, and fast_cold went quiet from 9.20 us and gave 47.5 mV and 1.37 us. The tt margin is
+   4 us; the slow corners keep the runs of the CI run, whose deck did not change for them.
+
+   ``startup`` at slow_hot in the 10 MHz range failed its 15 us run: the output lags the ramp by
+   about 90 mV (60 mV at tt), keeps rising after the ramp ends at 11.5 us at a nearly constant
+   phase of 0.42, peaks at 1.2151 V at 15 us and ends 13.7 mV above twice VREF. The same deck run to
+   20 us (a copy, ``signoff sim`` at slow_hot, 10 MHz) settles in 10.92 us by the 2% rule, is back
+   within 12 mV of 1.2 V from about 16.1 us and ends at 1.2022 V, with a first duty of 0.068, an
+   excursion of 16.6 mV and the phase within 0.050 to 0.434. The start-up deck therefore runs
+   17.5 us at the slow corners in the 10 MHz range and 15 us elsewhere. slow_hot in the 20 MHz
+   range passed at 15 us with a final mean of 1.2103 V, 1.7 mV inside the band. With the narrower
+   source of the previous note the same corner failed in the same way, so the slow tail belongs to
+   the loop at slow_hot once the release is right, and it has not been traced further.
+
 Cost of a period on the present machine
    The same runs cost far more CPU on the machine of these runs than in the last whole CI run. With
    eight runs at once, ``steady`` at tt in the 10 MHz range took 159 CPU-s per simulated microsecond
@@ -448,6 +502,15 @@ Cost of a period on the present machine
    took 73 minutes, with 450 CPU-minutes in its 20 closed-loop runs, about 3900 switching periods
    from the releases at 4208 to 5286 Newton iterations each; ``steady`` at tt in the 10 MHz range
    ran at 67.9 CPU-s per simulated microsecond there.
+
+   The whole CI run of the netlist with the 1:1 reference diode (``.ci/run`` on a clean clone of
+   64c07b2, the same 8-core machine a day later) took about 107 minutes, its ``signoff run`` 6349 s,
+   and its 20 closed-loop runs 670 CPU-minutes for 18.1 million Newton iterations (``make cpu``),
+   against 18.4 million and 450 CPU-minutes in the run before. By the counts the two runs cost the
+   same; per iteration the machine was about 1.5 times slower that day (``steady`` at tt in the
+   10 MHz range at 102.5 CPU-s per simulated microsecond against 67.9). The 19 runs that reached
+   their posts took 4222 to 5222 iterations per period over 3673 periods; ``load_step`` at tt
+   failed its post (Run lengths).
 
    Cost of each closed-loop run of that CI run (``make cpu`` and the posts; points and Newton
    iterations per switching period, CPU of the whole run with up to eight runs on the machine).
@@ -1084,7 +1147,8 @@ Reference line still settling at the release
    while IBV is still low, so that the line then settles from below, where the diode answers with
    a large current, rather than slewing down from VDD. The range mirror went from 12.4 to 12.3 units
    so that fast_cold stays below 25 MHz in the 20 MHz range. The controller current rises by the
-   extra diode current, from 0.186 to 0.214 mA at tt in the 10 MHz range (row: 0.6 mA).
+   extra diode current, from 0.186 to 0.214 mA at tt in the 10 MHz range (row: 0.6 mA), and the
+   pull-down adds three MOS, 298 in all (``make count``, budget 360).
 
    ``release`` before and after, first duty and the millivolts that ``vbp`` still had to fall at the
    release:
@@ -1101,7 +1165,11 @@ Reference line still settling at the release
    ``vco_pair --samples 0`` then gives 8.32 to 12.22 MHz and 16.58 to 24.91 MHz over the four
    corners (tt 10.11 and 20.35 MHz), with offsets of -1.47 to +2.19 mV and K_VCO of 0.708 to 1.202
    MHz/V in the 10 MHz range (``signoff sim signoff/nukphase.toml vco_pair --samples 0 --corner
-   tt,slow_hot,slow_cold,fast_cold --at fsel=0,1``). In the closed loop ``startup`` releases at 0.042
+   tt,slow_hot,slow_cold,fast_cold --at fsel=0,1``). At the crossed corners ``vco_fv`` at 0.6 V
+   (``signoff sim benches/own.toml vco_fv --corner sf,fs,hot_vdd_high,hot_vdd_low --at vctl=0.6
+   --at fsel=0,1``) gives 9.78, 10.38, 10.05 and 10.15 MHz in the 10 MHz range and 19.62, 20.96,
+   19.79 and 19.88 MHz in the 20 MHz range, all inside the windows; the rest of ``make fv`` has not
+   run on this netlist. In the closed loop ``startup`` releases at 0.042
    to 0.068 of a cycle in the 10 MHz range and 0.064 to 0.088 in the 20 MHz range, and the output
    rises at most 10 to 31 mV above twice VREF (540 mV before at tt), so the start-up now follows its
    ramp (README's plot). The low phase of the start-up runs fell with it, to 0.027 cycles at

@@ -271,30 +271,35 @@ the plan against the specification added rows 12 and 13, a review of the first c
    * - 34
      - The start-up was not soft: the output rose to 0.64 V while twice VREF was about 0.16 V.
      - medium
-     - The swing-replica bias of row 26 settles within 0.44 us of the supply ramp (1.5 us before), so
-       the reference ring's first period after the release is a normal one, and the controller alone
-       now releases at 0.050 to 0.063 of a cycle. In the closed loop at tt the first duty was
-       0.116. With the ring sources made twice as wide for row 26's regulation at slow_hot it is
-       0.204 again (0.145 to 0.221 in the 10 MHz range, 0.083 to 0.171 in the 20 MHz range), which
-       is still open (pending row first-duty).
-     - ``startup`` prints ``first_duty_cycles`` and ``vout_excursion_mv`` at every corner in both
-       ranges. In the whole CI run the output rises at most 540 mV above twice VREF at tt in the
-       10 MHz range (177 mV with the narrower sources) and 57 to 314 mV in the 20 MHz range.
+     - The swing-replica bias of row 26 settles within 0.44 us of the supply ramp (1.5 us before).
+       What still moved at the release was the gate line of the ring's fixed-current sources, about
+       5300 um2 of gate that the IBV mirror slewed down from VDD with 9 uA: 17 to 120 mV from its
+       working level at the release over the corners, and the first duty was 0.096 to 0.257 on the
+       controller alone at the start-up inputs. Its diode is now a full copy of a source, fed with
+       four times the current, and a power-up pull-down holds the line low until the bias runs, so
+       it settles from below before the release (design notes, Reference line still settling at
+       the release).
+     - ``make release`` (the controller at the start-up inputs) gives first duties of 0.041 to
+       0.091 with the line within 2 mV. ``startup`` prints ``first_duty_cycles`` and
+       ``vout_excursion_mv`` at every corner in both ranges: 0.042 to 0.068 in the 10 MHz range and
+       0.064 to 0.088 in the 20 MHz range, with the output at most 31 mV above twice VREF (540 mV
+       before).
 
 What has been run
 -----------------
 
-The whole CI ran once on the present netlist (``.ci/run`` on a clean clone with an empty HOME,
-73 minutes on 8 cores, SIGNOFF OPEN). It met every closed-loop row at every corner in both ranges:
-regulation within -3.00 to +3.15 mV (-0.99 mV at tt), the load step at 47.7 to 62.3 mV and 1.43 to
-4.26 us, start-up settling in 10.16 to 11.74 us with the phase within 0.057 to 0.481 cycles. The
-output offset under mismatch stays unmet (sigma 23.7 to 29.9 mV), and the first duty after the
-release is 0.083 to 0.221 against 0.04 to 0.1. After that run only documents, the pending list, the
-start-up plot and a comment of the configuration changed.
+The whole CI ran once on the netlist with the 1:1 reference diode of the ring sources (``.ci/run``
+on a clean clone of 64c07b2 with an empty HOME, about 107 minutes on 8 cores). It ended SIGNOFF
+FAIL: ``load_step`` at tt stepped at 12.3 us, before its output was quiet, and its post failed.
+``load_step`` now steps at 17.7 us at every corner, and its tt and fast_cold runs were made again
+alone on that deck (README); no whole CI run has been made with it. Every other closed-loop row was
+met at every corner in both ranges: regulation within -4.43 to +2.96 mV (-1.05 mV at tt), start-up
+settling in 10.15 to 11.64 us with the phase within 0.027 to 0.481 cycles and a first duty of 0.042
+to 0.088. The output offset under mismatch stays unmet (sigma 28.4 to 34.5 mV).
 
-Own runs on the same netlist: ``vco_pair --samples 0`` at every locked corner in both ranges,
-``make fv`` as a whole (``vcdl_tau`` gave no figures at slow_cold and missed one VCDL2 edge at two
-other corners, design notes, f(V) and tau(V) with the wider ring sources) and ``make en-glitch`` at
-slow_cold. Made on the netlist before the wider ring sources and not repeated: ``make en-glitch`` at
-tt, ``make standby``, ``bias_settle`` and the crossed-corner ``vco_fv`` runs at 0.6 V of the earlier
-table. The own runs ``make en-early``, ``make vref-drop`` and ``make precharged`` wait for the guard.
+Own runs on the same netlist: ``make release`` at the four corners in both ranges, ``vco_pair
+--samples 0`` at every locked corner in both ranges and ``vco_fv`` at 0.6 V at the crossed
+corners. Made on earlier netlists and not repeated on this one: the rest of ``make fv`` (with the
+wider ring sources, where ``vcdl_tau`` gave no figures at slow_cold and missed one VCDL2 edge at
+two other corners, design notes, f(V) and tau(V) with the wider ring sources), ``make en-glitch``
+(slow_cold with the wider sources, tt before them), ``make standby`` and ``bias_settle``. The own runs ``make en-early``, ``make vref-drop`` and ``make precharged`` wait for the guard.

@@ -25,38 +25,38 @@ nukphase is a synchronous buck converter for IHP SG13G2 whose compensator works 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) at the typical corner (tt, VDD 1.2 V, VIN 3.3 V, 27 C) unless a corner is named. Unless another run is named, the figures come from the last whole CI run (`.ci/run` on a clean clone, which runs `signoff run signoff/nukphase.toml`; each figure can be made again alone with `signoff sim signoff/nukphase.toml BENCH --corner CORNER --at fsel=RANGE`). That run ended SIGNOFF OPEN: every closed-loop row is met at every corner in both ranges, and the output offset under mismatch is not (pending). The pending list holds every open row with its best figure, and the design notes hold the record of each failure.
+Every figure below comes from the schematic (no block is drawn yet) at the typical corner (tt, VDD 1.2 V, VIN 3.3 V, 27 C) unless a corner is named. Unless another run is named, the figures come from the last whole CI run (`.ci/run` on a clean clone, which runs `signoff run signoff/nukphase.toml`; each figure can be made again alone with `signoff sim signoff/nukphase.toml BENCH --corner CORNER --at fsel=RANGE`). That run ended SIGNOFF FAIL: `load_step` at tt stepped before its output was quiet and its post failed, so that bench now steps later at every corner, and its tt and fast_cold runs were made again alone with the new step (the load-step rows below). Every other closed-loop row is met at every corner in both ranges, and the output offset under mismatch is not (pending). The pending list holds every open row with its best figure, and the design notes hold the record of each failure.
 
 | Figure | Value | Run |
 |---|---|---|
-| Output error at 150 mA (mean over a quiet 2 us, less twice the reference) | -0.99 mV (row at tt: within 6 mV); -2.53 to +3.15 mV over the four corners in the 10 MHz range and -3.00 to +1.90 mV in the 20 MHz range (row: within 12 mV) | `steady`, all four corners, both ranges |
-| Ripple over the same 2 us | 3.22 mV peak to peak (row: at most 10 mV), at most 3.93 mV (slow_cold) | same, 10 MHz range |
-| Efficiency and controller current | 88.2%, 0.186 mA (rows: at least 75%, at most 0.6 mA); 86.6 to 89.9% over the corners; 83.4 to 86.5% in the 20 MHz range (row: at least 70%) | same |
-| Output quiet within 1 mV from | 7.51 us (release near 1.12 us); at most 12.32 us (slow_hot, 10 MHz) | same |
-| Switching frequency at 150 mA | 10.10 MHz (8.35 to 12.17 over the corners), 20.45 MHz (16.71 to 24.96) | same |
-| Undershoot for the 50 to 200 mA step at VIN 3.0 V | 55.5 mV (row: at most 80 mV), 47.7 to 62.3 mV over the corners | `load_step`, all four corners |
-| Recovery into 12 mV after the step | 2.56 us (row: at most 10 us), 1.43 to 4.26 us over the corners | same |
-| Start-up settling from the start of the reference ramp | 10.41 us (row: at most 20 us), 10.16 to 11.74 us over the corners and ranges | `startup`, all four corners, both ranges |
-| Phase difference during start-up, from the release | 0.097 to 0.388 cycles (rows: 0 to 1), 0.057 to 0.481 over the corners and ranges | same |
-| First duty after the release and excursion above twice VREF | 0.204 and 540 mV; 0.145 to 0.221 in the 10 MHz range and 0.083 to 0.171 in the 20 MHz range (budget 0.04 to 0.1, pending row first-duty) | same |
-| Newton iterations per switching period | 4837 at tt (budget: 3000), 4208 to 5286 over the 20 closed-loop runs | the CPU report of CI (`make cpu`) |
+| Output error at 150 mA (mean over a quiet 2 us, less twice the reference) | -1.05 mV (row at tt: within 6 mV); -4.25 to +2.96 mV over the four corners in the 10 MHz range and -4.43 to +0.51 mV in the 20 MHz range (row: within 12 mV) | `steady`, all four corners, both ranges |
+| Ripple over the same 2 us | 3.24 mV peak to peak (row: at most 10 mV), at most 4.02 mV (slow_cold) | same, 10 MHz range |
+| Efficiency and controller current | 88.1%, 0.214 mA (rows: at least 75%, at most 0.6 mA); 86.6 to 89.3% over the corners; 83.4 to 86.5% in the 20 MHz range (row: at least 70%) | same |
+| Output quiet within 1 mV from | 10.51 us (release near 1.12 us); at most 13.89 us (slow_cold, 10 MHz) | same |
+| Switching frequency at 150 mA | 10.11 MHz (8.32 to 12.22 over the corners), 20.35 MHz (16.58 to 24.90) | same |
+| Undershoot for the 50 to 200 mA step at VIN 3.0 V | 55.2 mV (row: at most 80 mV), 47.5 to 62.1 mV over the corners | `load_step`, all four corners; tt and fast_cold run alone on the deck that steps at 17.7 us (`signoff sim signoff/nukphase.toml load_step --corner tt,fast_cold --at fsel=0 --at vin=3.0`), slow_hot and slow_cold from the CI run |
+| Recovery into 12 mV after the step | 2.57 us (row: at most 10 us), 1.37 to 4.20 us over the corners | same |
+| Start-up settling from the start of the reference ramp | 10.35 us (row: at most 20 us), 10.15 to 11.64 us over the corners and ranges | `startup`, all four corners, both ranges |
+| Phase difference during start-up, from the release | 0.035 to 0.389 cycles (rows: 0 to 1), 0.027 to 0.481 over the corners and ranges | same |
+| First duty after the release and excursion above twice VREF | 0.057 and 17 mV; 0.042 to 0.068 in the 10 MHz range and 0.064 to 0.088 in the 20 MHz range (budget 0.04 to 0.1), excursions of 10 to 31 mV | same |
+| Newton iterations per switching period | 4756 at tt (budget: 3000), 4222 to 5222 over the 19 closed-loop runs that reached their posts | the CPU report of CI (`make cpu`) |
 | Power path alone at a fixed duty, 150 mA | efficiency 88.4% without the controller, dead times 0.52 and 1.28 ns | `signoff sim benches/own.toml power --corner tt --at fsel=0` |
 | VIN current with EN low, VIN 3.6 V | 490 uA at tt, 1302 uA at slow_hot, 1306 uA at 85 C with VDD 1.26 V (262 and 480 uA at the corners' own VIN) | `make standby` |
-| Restart after EN lows of 20 to 120 ns at 150 mA | first duty 0.072 to 0.077 at tt (run before the wider ring sources) and 0.064 to 0.065 at slow_cold; output down to 0.777 and 0.684 V | `make en-glitch` |
+| Restart after EN lows of 20 to 120 ns at 150 mA | first duty 0.072 to 0.077 at tt (run before the wider ring sources) and 0.064 to 0.065 at slow_cold (run before the 1:1 reference diode); output down to 0.777 and 0.684 V | `make en-glitch` |
 | Bias output current, each of three | 4.59 uA (4.39 at slow_hot, 4.44 at slow_cold, 4.66 at fast_cold) | `signoff sim signoff/nukphase.toml bias_start`, all four corners |
 | Bias start-up after the 10 us supply ramp | 0 us at all four corners (row: at most 2 us) | same |
 | Bias within 1% after the 200 ns supply ramp of the closed-loop benches | 0.44 us (0.87 at slow_hot) | `signoff sim benches/own.toml bias_settle`, all four corners |
-| VCO frequency at 0.6 V | 10.10 MHz (8.35 to 12.17 over the four corners), 20.45 MHz in the 20 MHz range (16.68 to 24.97) | `signoff sim signoff/nukphase.toml vco_pair --samples 0 --at fsel=0,1`, all four corners |
-| VCO gain and f/K_VCO, 10 MHz range | 0.857 MHz/V (0.700 to 1.171 over the corners), 11.79 V | same |
-| Pair offset without mismatch | -1.58 mV (-3.63 to +0.98 over the corners and ranges) | same |
-| Output offset from 25 mismatch samples | sigma of 23.7 to 29.9 mV over the four corners in both ranges, 3 sigma up to 90.7 mV (row: 24 mV, unmet), 6.5 CPU-s a sample | `vco_pair`, all four corners, both ranges |
+| VCO frequency at 0.6 V | 10.11 MHz (8.32 to 12.22 over the four corners), 20.35 MHz in the 20 MHz range (16.58 to 24.91) | `signoff sim signoff/nukphase.toml vco_pair --samples 0 --at fsel=0,1`, all four corners |
+| VCO gain and f/K_VCO, 10 MHz range | 0.874 MHz/V (0.708 to 1.202 over the corners), 11.56 V | same |
+| Pair offset without mismatch | -0.18 mV (-1.47 to +2.19 over the corners and ranges) | same |
+| Output offset from 25 mismatch samples | sigma of 28.4 to 34.5 mV over the four corners in both ranges, 3 sigma up to 115.2 mV (row: 24 mV, unmet), 10.3 CPU-s a sample | `vco_pair`, all four corners, both ranges |
 | VCDL1 delay and gain | 21.6 ns, 114 ns/V | `signoff sim benches/own.toml vcdl_tau --corner tt --at fsel=0` |
 | VCDL2 delay and gain | 71.0 ns, 801 ns/V | same |
 | Loop model with the tt block gains, 10 MHz, 150 mA | crossover 452 kHz, 61 degrees; closed-loop pair at 397 kHz, damping 0.66; real pole at 115 kHz | `python3 -m nukphase.loopmodel k_vco=0.857 k_vcdl1=114 tau1=21.6 k_vcdl2=801 tau2=71.0 f_sw=10.10` |
 
 ![Start-up at tt in the 10 MHz range](doc/startup_tt.png)
 
-Start-up on the 10 us reference ramp at tt in the 10 MHz range with a 50 mA load (the `startup` run of the whole CI run, plotted by `python3 -m nukphase.plot startup RUN_FOLDER doc/startup_tt.png`; `make run` makes the same plot in build/). The loop is released at 0.204 of a cycle while the reference is still near zero, so the output rises to 0.72 V, 540 mV above twice VREF, and falls back to 0.29 V before it follows the ramp. With the narrower ring sources before it was released at 0.116 and rose 177 mV above twice VREF (design notes, First duty with the wider ring sources).
+Start-up on the 10 us reference ramp at tt in the 10 MHz range with a 50 mA load (the `startup` run of the whole CI run, plotted by `python3 -m nukphase.plot startup RUN_FOLDER doc/startup_tt.png`; `make run` makes the same plot in build/). The loop is released at 0.057 of a cycle while the reference is still near zero, and the output follows twice VREF with a lag of 60 to 70 mV and at most 17 mV above it, and settles 10.35 us after the start of the ramp. Before the ring sources' reference line was made to settle before the release, the same run released at 0.204 and the output rose 540 mV above twice VREF (design notes, Reference line still settling at the release).
 
 ## Setting up and running
 
@@ -77,7 +77,7 @@ make run      # the converter starting up at the typical corner: prints its figu
 make test     # what CI runs: unit tests, then signoff run on each configuration, the pending list and the cost of each bench
 ```
 
-`.ci/run` installs what is missing and then calls `make test`. The last whole CI run, on a clean clone with an empty HOME, took 73 minutes on 8 cores (4379 s) and ended SIGNOFF OPEN, with its 20 closed-loop runs at 450 CPU-minutes. That is above the 60 minutes and 360 CPU-minutes that the architecture allows (pending row ci-time), and the same runs have cost up to about three times as much CPU on other machines (design notes, Cost of a period on the present machine).
+`.ci/run` installs what is missing and then calls `make test`. The last whole CI run, on a clean clone with an empty HOME, took about 107 minutes on 8 cores and ended SIGNOFF FAIL on `load_step` at tt (above), with its 20 closed-loop runs at 670 CPU-minutes for 18.1 million Newton iterations. The run before, on another day with the same count of iterations, took 73 minutes and 450 CPU-minutes. Both are above the 60 minutes and 360 CPU-minutes that the architecture allows (pending row ci-time), and the same runs have cost up to about three times as much CPU on other machines (design notes, Cost of a period on the present machine).
 
 ## Layout of the repository
 
