@@ -23,8 +23,8 @@ XMB rb IBV VSS VSS sg13_lv_nmos w=12.3u l=4u ng=12
 XMS vbp RANGE rb VSS sg13_lv_nmos w=8u l=0.5u ng=4
 * The reference diode is a full copy of a fixed-current source (1:1, not 1:4), so the
 * large gate area on vbp is driven by four times the current and settles before the
-* release at 1 us after power-up, also at slow_hot (design notes, First duty after the
-* release).
+* release at 1 us after power-up, also at slow_hot (design notes, Reference line still
+* settling at the release).
 XMP vbp vbp VDD VDD sg13_lv_pmos w=336u l=7u ng=168
 XIR rangeb RANGE VDD VSS sg13g2_inv_1
 
