@@ -348,6 +348,45 @@ Where the time points go
    the decks keep ``trtol=3``. That is the third recorded attempt on the recipe, after the probe table
    above and the whole runs of the table before it.
 
+   With the 1:1 reference diode of the ring sources (Loop, Reference line still settling at the
+   release) we looked at the stops once more, on copies of ``steady`` run to 3 to 8 us at one corner
+   each (``signoff sim`` with a configuration per run, one thread each, four to seven runs on the
+   machine). Every cheaper recipe stopped with the step at 2.5e-21 s:
+
+   =====================================================  =========  =====  =======  ======================
+   Options (``method=gear``)                              Corner     Range  Stop     Named
+   =====================================================  =========  =====  =======  ======================
+   default ``trtol``, ``chgtol=1e-16``                    tt         10     4.21 us  low-side Schottky
+   default ``trtol``, ``chgtol=1e-16``                    fast_cold  10     2.19 us  high-side Schottky
+   default ``trtol``, ``chgtol=1e-16``, ``abstol=1e-6``   tt         10     3.88 us  high-side Schottky
+   default ``trtol``, ``chgtol=1e-16``, ``abstol=1e-6``   slow_cold  10     2.70 us  low-side Schottky
+   default ``trtol``, ``chgtol=1e-16``, ``abstol=1e-6``   fast_cold  10     2.52 us  low-side Schottky
+   default ``trtol``, ``chgtol=1e-16``, ``abstol=1e-6``   fast_cold  20     1.09 us  low-side Schottky
+   default ``trtol``, ``chgtol=1e-15``                    tt         10     1.01 us  low-side Schottky
+   none (plain gear)                                      tt         10     2.07 us  low-side Schottky
+   none (plain gear)                                      tt         20     4.29 us  node ``vin``
+   =====================================================  =========  =====  =======  ======================
+
+   In the running loop each stop came on a clock edge while one power FET carried the inductor
+   current: on the rising CKD edge with the high side on, on the rising CKR edge with the low side
+   on, or once (fast_cold, 20 MHz) at the end of the first high-side turn-on after the release.
+   ``abstol=1e-6`` widens the current test of the Schottky diodes from about 0.5 mV of their voltage
+   to about 2 mV, and it did not help. The plain-gear run at tt had gone wrong before it
+   stopped: the high side stayed on and the output rose to 1.72 V, the latch failure that
+   ``chgtol=1e-16`` cures (Latch nodes below the charge tolerance). The run with ``chgtol=1e-15``
+   stopped 8 ns after EN rose, before the release, while RSTF fell and the restart timer of the
+   sequencer swung below ground. Four copies of that run with 0.1 to 0.3 fF more or less on one
+   sequencer node each, and one with an ideal resistor in place of the timer's rhigh, ran past that
+   point, so where a stop falls depends on where the time points fall rather than on one element.
+
+   Neither the iteration limit nor the maximum step is a lever. ``itl4`` of 5 and 7 on a 3 us cut of
+   ``steady`` with the landed recipe (tt, 10 MHz), and of 2 on a 1.6 us cut, gave the same points and
+   iterations to the last digit as the default, an ``itl4`` of 100 stopped the two cheapest runs at the same times, and a
+   deck of one diode and one resistor behaves the same, so ngspice here does not take the option. On
+   the same 3 us cut a maximum step of 1 or 4 ns changed the iterations by less than 1% (95057 and
+   94242 against 94393, with 8736 and 8802 rejected points against 8788). The landed recipe stays,
+   and this is the fourth recorded attempt on the cost per period.
+
 Run lengths
    Each closed-loop run must outlast its settling, and the release into a charged output at the start
    of ``steady`` and ``load_step`` sets that. With the swing-replica bias and the restart timer the
@@ -483,6 +522,20 @@ Run lengths
    range passed at 15 us with a final mean of 1.2103 V, 1.7 mV inside the band. With the narrower
    source of the previous note the same corner failed in the same way, so the slow tail belongs to
    the loop at slow_hot once the release is right, and it has not been traced further.
+
+   A release into a charged output could start nearer its working duty. At the release the reference
+   ring starts from its first node held low (n1). On copies of ``steady`` run to 9 us (the netlist
+   of the CI run, one thread each), the ring started from n4 gave a first duty of 0.84 at tt and an
+   output that rose to 1.85 V, and from n3 (a reset switch added on the copy) a first duty of 0.283
+   at tt and 0.331 at slow_cold, against working duties of about 0.37 and 0.50. The dip after the
+   release then shrank from 0.865 to 1.047 V at tt and from 0.841 to 1.019 V at slow_cold. But the
+   output came back on the slow closed-loop tail all the same: at 8 us it was at 1.1961 V against
+   1.1896 V at tt, and 1.1804 V against 1.1652 V at slow_cold, about one microsecond ahead. The
+   quiet time grows with the logarithm of the error that the release leaves, so halving the dip
+   saves about one time constant of the slow pole per run, some 10% of the periods of ``steady`` and
+   ``load_step``. It would need a detector of a charged output at EN and a third reset switch in each
+   ring, and it is not built. The run lengths are set by the slow pole itself (Loop, Slow tail at
+   slow_cold).
 
 Cost of a period on the present machine
    The same runs cost far more CPU on the machine of these runs than in the last whole CI run. With
@@ -711,6 +764,88 @@ f(V) and tau(V) with the wider ring sources
 
    The two lines take 0.93 of a period at tt and 0.94 at slow_hot in the 10 MHz range, as before,
    against the 0.7 of the budget, and K_VCDL2 still rises by about a third from 0.6 V to 0.2 V.
+
+f(V) and tau(V) with the 1:1 reference diode
+   The f(V) sweep of ``make fv`` ran again on the netlist with the 1:1 reference diode of the ring
+   sources (``signoff sim`` of ``vco_fv`` from benches/own.toml with ``--at vctl=0,0.1,...,0.7
+   --at fsel=0,1``, through one configuration per corner, one thread each, two corners at a time).
+   f is in MHz at each input level, both inputs at that level.
+
+   ============  =====  =====  =====  =====  =====  =====  =====  =====  =====  ===========
+   Corner        Range  0 V    0.1    0.2    0.3    0.4    0.5    0.6    0.7    K_VCO, MHz/V
+   ============  =====  =====  =====  =====  =====  =====  =====  =====  =====  ===========
+   tt            10      9.56   9.65   9.75   9.84   9.93  10.02  10.11  10.20  0.875-0.931
+   slow_hot      10      7.94   8.01   8.08   8.15   8.22   8.29   8.36   8.44  0.700-0.716
+   slow_cold     10      7.86   7.94   8.01   8.09   8.17   8.24   8.32   8.40  0.739-0.782
+   fast_cold     10     11.49  11.61  11.73  11.86  11.98  12.10  12.22  12.34  1.156-1.201
+   sf            10      9.22   9.31   9.40   9.50   9.59   9.69   9.78   9.87  0.851-0.948
+   fs            10      9.83   9.92  10.02  10.11  10.20  10.29  10.38  10.47  0.886-0.902
+   hot_vdd_high  10      9.52   9.61   9.70   9.78   9.87   9.96  10.05  10.13  0.816-0.899
+   hot_vdd_low   10      9.62   9.71   9.80   9.89   9.98  10.06  10.15  10.24  0.826-0.889
+   tt            20     19.28  19.46  19.64  19.82  19.99  20.17  20.35  20.53  1.678-1.810
+   slow_hot      20     15.78  15.92  16.05  16.18  16.32  16.45  16.58  16.71  1.233-1.288
+   slow_cold     20     16.36  16.52  16.68  16.84  17.00  17.15  17.31  17.47  1.414-1.606
+   fast_cold     20     23.44  23.69  23.93  24.18  24.42  24.67  24.91  25.16  2.224-2.456
+   sf            20     18.52  18.71  18.89  19.07  19.25  19.44  19.62  19.80  1.690-1.821
+   fs            20     19.90  20.08  20.26  20.43  20.61  20.78  20.96  21.13  1.629-1.769
+   hot_vdd_high  20     18.80  18.97  19.13  19.30  19.46  19.63  19.79  19.95  1.552-1.650
+   hot_vdd_low   20     18.88  19.05  19.22  19.38  19.55  19.72  19.88  20.04  1.578-1.696
+   ============  =====  =====  =====  =====  =====  =====  =====  =====  =====  ===========
+
+   The frequencies moved by at most 0.16 MHz from the table before. At 0.6 V every corner is within
+   8 to 12.5 MHz and 16 to 25 MHz. Over the input range the frequency leaves those bands at 0 V
+   (and 0.1 V) at slow_cold and slow_hot in both ranges, down to 7.86 and 15.78 MHz, and at 0.7 V at
+   fast_cold in the 20 MHz range (25.16 MHz). The reference ring is within 2.6 kHz of the feedback
+   ring in every run, and f/K_VCO at 0.6 V is 10.3 to 12.3 V in the 10 MHz range and 10.2 to 13.0 V
+   in the 20 MHz range.
+
+   ``vcdl_tau`` failed at three places in its last sweep, and two of those were the bench. At
+   slow_cold its run at a common mode of 0.2 V found no operating point: Newton, gmin and source
+   stepping fail there in every run, and the transient fallback of ngspice switches the supplies on
+   at once, which the bias does not survive every time. The bench now asks for the transient
+   operating point with the supplies ramped over 2 us (``optran``) and starts each common mode from
+   its own operating point (``reset``). The other fault was in the measure: edges are paired by
+   count, so where VCDL2 swallowed an edge the next pairs came a period late without any error (at
+   sf in the 20 MHz range and 0.7 V the old sweep printed a wide-step gain of 1357 ns/V, where a
+   clock of twice the period, ``--at stretch=2``, gives 494). Each output edge must now come within a period of its
+   input edge in VCDL1 and within 1.5 periods in VCDL2, so a lost edge fails the run.
+
+   The sweep on the mended bench (``signoff sim`` of ``vcdl_tau`` from benches/own.toml with ``--at
+   fsel=0,1 --at stretch=S``, S = 2 at the slow corners as in ``make fv``, through one configuration
+   per corner, one thread each, eight corners at a time) gives the delays at a common mode of 0.6 V
+   and the gains at 0, 0.2 and 0.6 V:
+
+   ============  =====  =======  =======  ====================  ======================
+   Corner        Range  VCDL1    VCDL2    K_VCDL1, ns/V         K_VCDL2, ns/V
+   ============  =====  =======  =======  ====================  ======================
+   tt            10     21.6 ns  71.0 ns  117, 179, 114         650, 1062, 801
+   slow_hot      10     26.8 ns  85.9 ns  114, 177, 118         598, 1012, 810
+   slow_cold     10     29.1 ns  94.3 ns  173, 178, 179         953, 977, 1272
+   fast_cold     10     failed
+   sf            10     22.9 ns  76.2 ns  132, 187, 125         764, 1109, 867
+   fs            10     20.7 ns  67.5 ns  107, 173, 107         592, 1040, 758
+   hot_vdd_high  10     21.1 ns  70.2 ns  114, 176, 100         673, 959, 691
+   hot_vdd_low   10     21.5 ns  69.9 ns  103, 164, 99          577, 970, 676
+   tt            20     21.6 ns  42.7 ns  119, 181, 115         277, 437, 401
+   slow_hot      20     26.8 ns  53.5 ns  114, 177, 118         269, 439, 426
+   slow_cold     20     29.0 ns  56.9 ns  173, 178, 179         434, 444, 709
+   fast_cold     20     18.4 ns  36.2 ns  147, 213, 126         342, 494, 473
+   sf            20     failed
+   fs            20     20.7 ns  41.1 ns  110, 176, 108         264, 453, 391
+   hot_vdd_high  20     21.1 ns  42.0 ns  115, 178, 101         254, 458, 343
+   hot_vdd_low   20     21.5 ns  42.5 ns  104, 166, 100         231, 425, 327
+   ============  =====  =======  =======  ====================  ======================
+
+   The two failed runs are VCDL2 losing an edge, not the bench. At fast_cold in the 10 MHz range
+   and a common mode of 0.4 V, the -20 mV step of the wide-step gain took NLINE low enough that each
+   stage ramped for about half a clock period, the pulses died in the chain and the line gave 18
+   output edges for 22 input edges. The same edge passes with ``--at stretch=2`` and takes
+   118.7 ns. sf in the 20 MHz range loses its edge at 0.4 and 0.7 V in the same way (59.7 and
+   57.8 ns with ``--at stretch=2``, against a 50 ns period). The logs of both runs give the other figures
+   (fast_cold, 10 MHz: 18.4 and 62.7 ns, 146, 210 and 124 ns/V, 1019, 1413 and 920 ns/V), but a run
+   with a failed measure gives no figure. At slow_cold the two lines take 123.4 ns, 1.03 of the
+   period at which the pair runs there in the 10 MHz range (8.32 MHz), and K_VCDL2 reaches
+   1272 ns/V.
 
 Operating point with the replica bias
    ``vco_pair`` at slow_cold in the 20 MHz range found no operating point for its second run (FB

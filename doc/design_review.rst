@@ -199,10 +199,11 @@ the plan against the specification added rows 12 and 13, a review of the first c
        kvco-spread). The fixed-current sources of the rings are twice as wide, so that they stay in
        saturation at slow_hot in the 20 MHz range, where the narrower ones missed the regulation row
        (-13.29 mV, now -1.98 mV).
-     - ``vco_pair --samples 0`` at the four corners gives 8.35 to 12.17 MHz and 16.68 to 24.97 MHz.
-       ``make fv`` at every locked and crossed corner (sf, fs, 85 C at VIN 3.6 V with VDD 1.14 and
-       1.26 V) gives 9.77 to 10.37 MHz and 19.71 to 21.06 MHz at 0.6 V at the crossed corners;
-       ``vcdl_tau`` gave no figures at slow_cold (pending row fv-sweep).
+     - ``vco_pair --samples 0`` at the four corners gives 8.32 to 12.22 MHz and 16.58 to 24.91 MHz.
+       The f(V) sweep of ``make fv`` at every locked and crossed corner (sf, fs, 85 C at VIN 3.6 V
+       with VDD 1.14 and 1.26 V) gives 9.78 to 10.38 MHz and 19.62 to 20.96 MHz at 0.6 V at the
+       crossed corners. ``vcdl_tau`` gives every figure except at fast_cold in the 10 MHz range and
+       sf in the 20 MHz range, where VCDL2 loses an edge of its wide step (pending row fv-sweep).
    * - 27
      - The fixed-current sources cannot run at gm/I of 4 /V, and each offset remedy has a cost that the
        plan did not budget.
@@ -298,8 +299,8 @@ settling in 10.15 to 11.64 us with the phase within 0.027 to 0.481 cycles and a 
 to 0.088. The output offset under mismatch stays unmet (sigma 28.4 to 34.5 mV).
 
 Own runs on the same netlist: ``make release`` at the four corners in both ranges, ``vco_pair
---samples 0`` at every locked corner in both ranges and ``vco_fv`` at 0.6 V at the crossed
-corners. Made on earlier netlists and not repeated on this one: the rest of ``make fv`` (with the
-wider ring sources, where ``vcdl_tau`` gave no figures at slow_cold and missed one VCDL2 edge at
-two other corners, design notes, f(V) and tau(V) with the wider ring sources), ``make en-glitch``
+--samples 0`` at every locked corner in both ranges, and the sweeps of ``make fv`` at every locked
+and crossed corner, where ``vcdl_tau`` fails at two corners because VCDL2 loses an edge of its
+wide step (design notes, f(V) and tau(V) with the 1:1 reference diode). Made on earlier netlists
+and not repeated on this one: ``make en-glitch``
 (slow_cold with the wider sources, tt before them), ``make standby`` and ``bias_settle``. The own runs ``make en-early``, ``make vref-drop`` and ``make precharged`` wait for the guard.

@@ -62,11 +62,17 @@ let tau1 = vector(25)
 let tau2 = vector(25)
 let kp1 = vector(5)
 let kp2 = vector(5)
+* Where Newton, gmin and source stepping all fail, ngspice takes the operating point from
+* a transient. The supplies ramp over 2 us in that transient, since switched on at once
+* they made it fail at slow_cold ("timestep too small").
+optran 1 1 1 100n 10u 2u
 * 22 periods of the clock in use
 let tstop = 22*100e-9*@vstretch[dc]/(1 + @vrange[dc]/@vddd[dc])
 let icm = 0
 while icm < ncm
   let cm = cms[icm]
+* each common mode from its own operating point
+  reset
   alter VREFS dc = $&cm
 * The edges are timed by the truncation error control, so the step limit only
 * has to keep the flat stretches short.
@@ -76,11 +82,19 @@ while icm < ncm
 * clock period from the source, then one edge per step segment
   meas tran tper trig v(cks) val=$&half rise=2 targ v(cks) val=$&half rise=5
   let period = tper/3
+
+* Edges are paired by count, so a line that swallows an edge pairs the next ones a period
+* late. Each output edge must come within a period of its input edge in VCDL1 and within
+* 1.5 periods in VCDL2, which holds more than a period in its pipeline at the slow corners.
   let iseg = 0
   while iseg < 5
     let edge = 4*iseg + 3
-    meas tran t1 trig v(in1) val=$&half rise=$&edge targ v(out1) val=$&half rise=$&edge
-    meas tran t2 trig v(in2) val=$&half rise=$&edge targ v(out2) val=$&half rise=$&edge
+    meas tran start1 when v(in1)=$&half rise=$&edge
+    meas tran start2 when v(in2)=$&half rise=$&edge
+    let limit1 = start1 + period
+    let limit2 = start2 + 1.5*period
+    meas tran t1 trig v(in1) val=$&half rise=$&edge targ v(out1) val=$&half rise=$&edge to=$&limit1
+    meas tran t2 trig v(in2) val=$&half rise=$&edge targ v(out2) val=$&half rise=$&edge to=$&limit2
     let k = icm*5 + iseg
     let tau1[$&k] = t1
     let tau2[$&k] = t2
