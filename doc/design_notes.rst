@@ -565,6 +565,14 @@ Cost of a period on the present machine
    their posts took 4222 to 5222 iterations per period over 3673 periods; ``load_step`` at tt
    failed its post (Run lengths).
 
+   The whole CI run of the next commit (``.ci/run`` on a clean clone of af5a88b, the same netlist
+   with ``load_step`` stepping at 17.7 us at every corner) ended SIGNOFF OPEN in 4169 s. Its 20
+   closed-loop runs took 26264 CPU-s (438 CPU-minutes) for 18.6 million Newton iterations, and the
+   longest run (``load_step`` at fast_cold) 2207 CPU-s. The regulation errors, quiet times and
+   settling times of ``steady`` and ``startup`` are those of the run before to the last digit, and ``load_step`` gave those of its
+   runs alone (Run lengths). By the counts the cost is that of the run before, so the machine took
+   about 1.5 times less time per iteration that day.
+
    Cost of each closed-loop run of that CI run (``make cpu`` and the posts; points and Newton
    iterations per switching period, CPU of the whole run with up to eight runs on the machine).
    Every run reached its end.

@@ -25,7 +25,7 @@ nukphase is a synchronous buck converter for IHP SG13G2 whose compensator works 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) at the typical corner (tt, VDD 1.2 V, VIN 3.3 V, 27 C) unless a corner is named. Unless another run is named, the figures come from the last whole CI run (`.ci/run` on a clean clone, which runs `signoff run signoff/nukphase.toml`; each figure can be made again alone with `signoff sim signoff/nukphase.toml BENCH --corner CORNER --at fsel=RANGE`). That run ended SIGNOFF FAIL: `load_step` at tt stepped before its output was quiet and its post failed, so that bench now steps later at every corner, and its tt and fast_cold runs were made again alone with the new step (the load-step rows below). Every other closed-loop row is met at every corner in both ranges, and the output offset under mismatch is not (pending). The pending list holds every open row with its best figure, and the design notes hold the record of each failure.
+Every figure below comes from the schematic (no block is drawn yet) at the typical corner (tt, VDD 1.2 V, VIN 3.3 V, 27 C) unless a corner is named. Unless another run is named, the figures come from the last whole CI run (`.ci/run` on a clean clone, which runs `signoff run signoff/nukphase.toml`; each figure can be made again alone with `signoff sim signoff/nukphase.toml BENCH --corner CORNER --at fsel=RANGE`). That run ended SIGNOFF OPEN: every closed-loop row is met at every corner in both ranges, and the output offset under mismatch is not (pending). The pending list holds every open row with its best figure, and the design notes hold the record of each failure.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -34,7 +34,7 @@ Every figure below comes from the schematic (no block is drawn yet) at the typic
 | Efficiency and controller current | 88.1%, 0.214 mA (rows: at least 75%, at most 0.6 mA); 86.6 to 89.3% over the corners; 83.4 to 86.5% in the 20 MHz range (row: at least 70%) | same |
 | Output quiet within 1 mV from | 10.51 us (release near 1.12 us); at most 13.89 us (slow_cold, 10 MHz) | same |
 | Switching frequency at 150 mA | 10.11 MHz (8.32 to 12.22 over the corners), 20.35 MHz (16.58 to 24.90) | same |
-| Undershoot for the 50 to 200 mA step at VIN 3.0 V | 55.2 mV (row: at most 80 mV), 47.5 to 62.1 mV over the corners | `load_step`, all four corners; tt and fast_cold run alone on the deck that steps at 17.7 us (`signoff sim signoff/nukphase.toml load_step --corner tt,fast_cold --at fsel=0 --at vin=3.0`), slow_hot and slow_cold from the CI run |
+| Undershoot for the 50 to 200 mA step at VIN 3.0 V | 55.2 mV (row: at most 80 mV), 47.5 to 62.1 mV over the corners | `load_step`, all four corners |
 | Recovery into 12 mV after the step | 2.57 us (row: at most 10 us), 1.37 to 4.20 us over the corners | same |
 | Start-up settling from the start of the reference ramp | 10.35 us (row: at most 20 us), 10.15 to 11.64 us over the corners and ranges | `startup`, all four corners, both ranges |
 | Phase difference during start-up, from the release | 0.035 to 0.389 cycles (rows: 0 to 1), 0.027 to 0.481 over the corners and ranges | same |
@@ -77,7 +77,7 @@ make run      # the converter starting up at the typical corner: prints its figu
 make test     # what CI runs: unit tests, then signoff run on each configuration, the pending list and the cost of each bench
 ```
 
-`.ci/run` installs what is missing and then calls `make test`. The last whole CI run, on a clean clone with an empty HOME, took about 107 minutes on 8 cores and ended SIGNOFF FAIL on `load_step` at tt (above), with its 20 closed-loop runs at 670 CPU-minutes for 18.1 million Newton iterations. The run before, on another day with the same count of iterations, took 73 minutes and 450 CPU-minutes. Both are above the 60 minutes and 360 CPU-minutes that the architecture allows (pending row ci-time), and the same runs have cost up to about three times as much CPU on other machines (design notes, Cost of a period on the present machine).
+`.ci/run` installs what is missing and then calls `make test`. The last whole CI run, on a clean clone with an empty HOME, took 4169 s (69.5 minutes) on 8 cores and ended SIGNOFF OPEN, with its 20 closed-loop runs at 438 CPU-minutes for 18.6 million Newton iterations. The run before, on a slower day with about the same count of iterations, took about 107 minutes and 670 CPU-minutes. Both are above the 60 minutes and 360 CPU-minutes that the architecture allows (pending row ci-time), and the same runs have cost up to about three times as much CPU on other machines (design notes, Cost of a period on the present machine).
 
 ## Layout of the repository
 
