@@ -93,11 +93,11 @@ while icm < ncm
     meas tran start2 when v(in2)=$&half rise=$&edge
     let limit1 = start1 + period
     let limit2 = start2 + 1.5*period
-    meas tran t1 trig v(in1) val=$&half rise=$&edge targ v(out1) val=$&half rise=$&edge to=$&limit1
-    meas tran t2 trig v(in2) val=$&half rise=$&edge targ v(out2) val=$&half rise=$&edge to=$&limit2
+    meas tran end1 when v(out1)=$&half rise=$&edge to=$&limit1
+    meas tran end2 when v(out2)=$&half rise=$&edge to=$&limit2
     let k = icm*5 + iseg
-    let tau1[$&k] = t1
-    let tau2[$&k] = t2
+    let tau1[$&k] = end1 - start1
+    let tau2[$&k] = end2 - start2
     let iseg = iseg + 1
   end
 
