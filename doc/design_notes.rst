@@ -367,25 +367,25 @@ Where the time points go
    none (plain gear)                                      tt         20     4.29 us  node ``vin``
    =====================================================  =========  =====  =======  ======================
 
-   In the running loop each stop came on a clock edge while one power FET carried the inductor
-   current: on the rising CKD edge with the high side on, on the rising CKR edge with the low side
-   on, or once (fast_cold, 20 MHz) at the end of the first high-side turn-on after the release.
-   ``abstol=1e-6`` widens the current test of the Schottky diodes from about 0.5 mV of their voltage
-   to about 2 mV, and it did not help. The plain-gear run at tt had gone wrong before it
-   stopped: the high side stayed on and the output rose to 1.72 V, the latch failure that
-   ``chgtol=1e-16`` cures (Latch nodes below the charge tolerance). The run with ``chgtol=1e-15``
-   stopped 8 ns after EN rose, before the release, while RSTF fell and the restart timer of the
-   sequencer swung below ground. Four copies of that run with 0.1 to 0.3 fF more or less on one
-   sequencer node each, and one with an ideal resistor in place of the timer's rhigh, ran past that
-   point, so where a stop falls depends on where the time points fall rather than on one element.
+   In the running loop each stop came on a clock edge while one power FET carried the inductor current:
+   on the rising CKD edge with the high side on, on the rising CKR edge with the low side on, or once
+   (fast_cold, 20 MHz) at the end of the first high-side turn-on after the release. ``abstol=1e-6``
+   widens the current test of the Schottky diodes from about 0.5 mV of their voltage to about 2 mV, and
+   it did not help. The plain-gear run at tt had gone wrong before it stopped: the high side stayed on
+   and the output rose to 1.72 V, the latch failure that ``chgtol=1e-16`` cures (Latch nodes below the
+   charge tolerance). The run with ``chgtol=1e-15`` stopped 8 ns after EN rose, before the release,
+   while RSTF fell and the restart timer of the sequencer swung below ground. Four copies of that run
+   with 0.1 to 0.3 fF more or less on one sequencer node each, and one with an ideal resistor in place
+   of the timer's rhigh, ran past that point, so where a stop falls depends on where the time points
+   fall rather than on one element.
 
    Neither the iteration limit nor the maximum step is a lever. ``itl4`` of 5 and 7 on a 3 us cut of
    ``steady`` with the landed recipe (tt, 10 MHz), and of 2 on a 1.6 us cut, gave the same points and
-   iterations to the last digit as the default, an ``itl4`` of 100 stopped the two cheapest runs at the same times, and a
-   deck of one diode and one resistor behaves the same, so ngspice here does not take the option. On
-   the same 3 us cut a maximum step of 1 or 4 ns changed the iterations by less than 1% (95057 and
-   94242 against 94393, with 8736 and 8802 rejected points against 8788). The landed recipe stays,
-   and this is the fourth recorded attempt on the cost per period.
+   iterations to the last digit as the default, an ``itl4`` of 100 stopped the two cheapest runs at the
+   same times, and a deck of one diode and one resistor behaves the same, so ngspice here does not take
+   the option. On the same 3 us cut a maximum step of 1 or 4 ns changed the iterations by less than 1%
+   (95057 and 94242 against 94393, with 8736 and 8802 rejected points against 8788). The landed recipe
+   stays, and this is the fourth recorded attempt on the cost per period.
 
 Run lengths
    Each closed-loop run must outlast its settling, and the release into a charged output at the start
@@ -565,13 +565,13 @@ Cost of a period on the present machine
    their posts took 4222 to 5222 iterations per period over 3673 periods; ``load_step`` at tt
    failed its post (Run lengths).
 
-   The whole CI run of the next commit (``.ci/run`` on a clean clone of af5a88b, the same netlist
-   with ``load_step`` stepping at 17.7 us at every corner) ended SIGNOFF OPEN in 4169 s. Its 20
-   closed-loop runs took 26264 CPU-s (438 CPU-minutes) for 18.6 million Newton iterations, and the
-   longest run (``load_step`` at fast_cold) 2207 CPU-s. The regulation errors, quiet times and
-   settling times of ``steady`` and ``startup`` are those of the run before to the last digit, and ``load_step`` gave those of its
-   runs alone (Run lengths). By the counts the cost is that of the run before, so the machine took
-   about 1.5 times less time per iteration that day.
+   The whole CI run of the next commit (``.ci/run`` on a clean clone of af5a88b, the same netlist with
+   ``load_step`` stepping at 17.7 us at every corner) ended SIGNOFF OPEN in 4169 s. Its 20 closed-loop
+   runs took 26264 CPU-s (438 CPU-minutes) for 18.6 million Newton iterations, and the longest run
+   (``load_step`` at fast_cold) 2207 CPU-s. The regulation errors, quiet times and settling times of
+   ``steady`` and ``startup`` are those of the run before to the last digit, and ``load_step`` gave
+   those of its runs alone (Run lengths). By the counts the cost is that of the run before, so the
+   machine took about 1.5 times less time per iteration that day.
 
    Cost of each closed-loop run of that CI run (``make cpu`` and the posts; points and Newton
    iterations per switching period, CPU of the whole run with up to eight runs on the machine).
@@ -807,16 +807,16 @@ f(V) and tau(V) with the 1:1 reference diode
    ring in every run, and f/K_VCO at 0.6 V is 10.3 to 12.3 V in the 10 MHz range and 10.2 to 13.0 V
    in the 20 MHz range.
 
-   ``vcdl_tau`` failed at three places in its last sweep, and two of those were the bench. At
-   slow_cold its run at a common mode of 0.2 V found no operating point: Newton, gmin and source
-   stepping fail there in every run, and the transient fallback of ngspice switches the supplies on
-   at once, which the bias does not survive every time. The bench now asks for the transient
-   operating point with the supplies ramped over 2 us (``optran``) and starts each common mode from
-   its own operating point (``reset``). The other fault was in the measure: edges are paired by
-   count, so where VCDL2 swallowed an edge the next pairs came a period late without any error (at
-   sf in the 20 MHz range and 0.7 V the old sweep printed a wide-step gain of 1357 ns/V, where a
-   clock of twice the period, ``--at stretch=2``, gives 494). Each output edge must now come within a period of its
-   input edge in VCDL1 and within 1.5 periods in VCDL2, so a lost edge fails the run.
+   ``vcdl_tau`` failed at three places in its last sweep, and two of those were the bench. At slow_cold
+   its run at a common mode of 0.2 V found no operating point: Newton, gmin and source stepping fail
+   there in every run, and the transient fallback of ngspice switches the supplies on at once, which
+   the bias does not survive every time. The bench now asks for the transient operating point with the
+   supplies ramped over 2 us (``optran``) and starts each common mode from its own operating point
+   (``reset``). The other fault was in the measure: edges are paired by count, so where VCDL2 swallowed
+   an edge the next pairs came a period late without any error (at sf in the 20 MHz range and 0.7 V the
+   old sweep printed a wide-step gain of 1357 ns/V, where a clock of twice the period, ``--at
+   stretch=2``, gives 494). Each output edge must now come within a period of its input edge in VCDL1
+   and within 1.5 periods in VCDL2, so a lost edge fails the run.
 
    The sweep on the mended bench (``signoff sim`` of ``vcdl_tau`` from benches/own.toml with ``--at
    fsel=0,1 --at stretch=S``, S = 2 at the slow corners as in ``make fv``, through one configuration
@@ -844,16 +844,15 @@ f(V) and tau(V) with the 1:1 reference diode
    hot_vdd_low   20     21.5 ns  42.5 ns  104, 166, 100         231, 425, 327
    ============  =====  =======  =======  ====================  ======================
 
-   The two failed runs are VCDL2 losing an edge, not the bench. At fast_cold in the 10 MHz range
-   and a common mode of 0.4 V, the -20 mV step of the wide-step gain took NLINE low enough that each
-   stage ramped for about half a clock period, the pulses died in the chain and the line gave 18
-   output edges for 22 input edges. The same edge passes with ``--at stretch=2`` and takes
-   118.7 ns. sf in the 20 MHz range loses its edge at 0.4 and 0.7 V in the same way (59.7 and
-   57.8 ns with ``--at stretch=2``, against a 50 ns period). The logs of both runs give the other figures
-   (fast_cold, 10 MHz: 18.4 and 62.7 ns, 146, 210 and 124 ns/V, 1019, 1413 and 920 ns/V), but a run
-   with a failed measure gives no figure. At slow_cold the two lines take 123.4 ns, 1.03 of the
-   period at which the pair runs there in the 10 MHz range (8.32 MHz), and K_VCDL2 reaches
-   1272 ns/V.
+   The two failed runs are VCDL2 losing an edge, not the bench. At fast_cold in the 10 MHz range and a
+   common mode of 0.4 V, the -20 mV step of the wide-step gain took NLINE low enough that each stage
+   ramped for about half a clock period, the pulses died in the chain and the line gave 18 output edges
+   for 22 input edges. The same edge passes with ``--at stretch=2`` and takes 118.7 ns. sf in the 20
+   MHz range loses its edge at 0.4 and 0.7 V in the same way (59.7 and 57.8 ns with ``--at stretch=2``,
+   against a 50 ns period). The logs of both runs give the other figures (fast_cold, 10 MHz: 18.4 and
+   62.7 ns, 146, 210 and 124 ns/V, 1019, 1413 and 920 ns/V), but a run with a failed measure gives no
+   figure. At slow_cold the two lines take 123.4 ns, 1.03 of the period at which the pair runs there in
+   the 10 MHz range (8.32 MHz), and K_VCDL2 reaches 1272 ns/V.
 
 Operating point with the replica bias
    ``vco_pair`` at slow_cold in the 20 MHz range found no operating point for its second run (FB
