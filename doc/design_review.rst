@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading and hand calculation. Each row below is a
 case that broke the plan, what we changed, and the run that shows the change works. A second reading of
-the plan against the specification added rows 12 and 13, a review of the first cut added rows 14 to 23, and a review of the first closed loop that ran at every corner added rows 24 to 34. Runs named ``signoff run`` are part of CI; the
+the plan against the specification added rows 12 and 13, a review of the first cut added rows 14 to 23, a review of the first closed loop that ran at every corner added rows 24 to 34, and a start-up with EN tied to a ramping VDD added row 35. Runs named ``signoff run`` are part of CI; the
 ``make`` targets are own runs whose results are kept in the design notes.
 
 .. list-table::
@@ -64,8 +64,8 @@ the plan against the specification added rows 12 and 13, a review of the first c
    * - 7
      - Without VDD the level shifters keep or invent a state, and both FETs can conduct.
      - high
-     - A VIN-domain supervisor forces both gates off while VDD or EN is low, and the gates are interlocked
-       on the VIN side.
+     - A VIN-domain supervisor forces both gates off while VDD is absent or EN is low, and the gates
+       are interlocked on the VIN side.
      - ``make supply-order`` runs VIN first, VDD first, VDD lost during a high-side pulse and VIN last.
    * - 8
      - VIN reaches 3.6 V on 3.3 V devices, plus ringing.
@@ -285,6 +285,12 @@ the plan against the specification added rows 12 and 13, a review of the first c
        ``vout_excursion_mv`` at every corner in both ranges: 0.042 to 0.068 in the 10 MHz range and
        0.064 to 0.088 in the 20 MHz range, with the output at most 31 mV above twice VREF (540 mV
        before).
+   * - 35
+     - EN tied to a ramping VDD: the power stage switches before the delay lines run, and the output
+       overshoots.
+     - medium
+     - The pin table asks for EN after VDD and VIN are in range.
+     - None: every bench raises EN after both supplies.
 
 What has been run
 -----------------

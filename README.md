@@ -17,10 +17,10 @@ nukphase is a synchronous buck converter for IHP SG13G2 whose compensator works 
 | VIN | supply | 3.0 to 3.6 V | power input, drivers, supervisor |
 | VDD | supply | 1.2 V +-5% | controller rail |
 | VSS | ground | 0 | common ground |
-| VREF | input | 0 to 0.6 V | reference, ramped from zero at power-up; the output settles at twice VREF |
+| VREF | input | 0 to 0.6 V | reference, ramped from zero over 10 us after EN rises; the output settles at twice VREF |
 | VOS | input | 1.2 V | output sense |
 | SW | output | 0 to VIN | switching node to the 470 nH inductor |
-| EN | input | VDD logic | low: VCOs held, both FETs off |
+| EN | input | VDD logic | low: VCOs held, both FETs off. Raise EN only once VDD and VIN are within their ranges. EN tied to a VDD that ramps from zero fails at start-up: the power stage switches before the delay lines run, and the output overshoots far above twice VREF. |
 | RANGE | input | VDD logic | 0: 10 MHz, 1: 20 MHz |
 
 ## Results
@@ -32,7 +32,7 @@ Every figure below comes from the schematic (no block is drawn yet) at the typic
 | Output error at 150 mA (mean over a quiet 2 us, less twice the reference) | -1.05 mV (row at tt: within 6 mV); -4.25 to +2.96 mV over the four corners in the 10 MHz range and -4.43 to +0.51 mV in the 20 MHz range (row: within 12 mV) | `steady`, all four corners, both ranges |
 | Ripple over the same 2 us | 3.24 mV peak to peak (row: at most 10 mV), at most 4.02 mV (slow_cold) | same, 10 MHz range |
 | Efficiency and controller current | 88.1%, 0.214 mA (rows: at least 75%, at most 0.6 mA); 86.6 to 89.3% over the corners; 83.4 to 86.5% in the 20 MHz range (row: at least 70%) | same |
-| Output quiet within 1 mV from | 10.51 us (release near 1.12 us); at most 13.89 us (slow_cold, 10 MHz) | same |
+| Output quiet within 1 mV from | 10.51 us in the steady run, which starts with VREF at 0.6 V and the output precharged to 1.2 V before EN (release near 1.12 us); at most 13.89 us (slow_cold, 10 MHz). A start from an empty output on the reference ramp is judged by the start-up settling below. | same |
 | Switching frequency at 150 mA | 10.11 MHz (8.32 to 12.22 over the corners), 20.35 MHz (16.58 to 24.90) | same |
 | Undershoot for the 50 to 200 mA step at VIN 3.0 V | 55.2 mV (row: at most 80 mV), 47.5 to 62.1 mV over the corners | `load_step`, all four corners |
 | Recovery into 12 mV after the step | 2.57 us (row: at most 10 us), 1.37 to 4.20 us over the corners | same |
