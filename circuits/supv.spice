@@ -2,7 +2,7 @@
 .subckt supv HIN LINB EN VDD PG NG HONB LON VIN VSS
 
 * supply and enable sense: fault high while VDD is absent or EN is low. VDD drives one thick-oxide
-* gate, so the fault clears below the VDD range, and EN may rise only once VDD and VIN are in range.
+* gate, so the fault clears below the VDD range.
 XMS1 FLT VDD NS VSS sg13_hv_nmos w=2u l=1u
 XMS2 NS EN VSS VSS sg13_hv_nmos w=2u l=1u
 XMW FLT VSS VIN VIN sg13_hv_pmos w=0.3u l=30u
